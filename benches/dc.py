@@ -1,0 +1,127 @@
+"""DC test of the whole modulator: ones over 256 clocks from run's rise at one input level.
+
+Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DC set.
+Prints density_error, the ones count, the integrator peaks and v1 at the end (an analog figure that
+shows mismatch acting).
+"""
+
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import density, waveform  # noqa: E402
+
+PERIOD = 500e-9
+HIGH = 249e-9
+EDGE = 1e-9
+RELEASE = 300e-9
+CLOCKS = int(os.environ.get("DC_CLOCKS", "256"))
+SAMPLE_DELAY = 200e-9
+HALF_REFERENCE = 0.45
+VCM = 0.9
+
+DECK = """\
+* dc test of the modulator
+.include "{header}"
+.include "{netlist}"
+.include "{root}/spice/modulator.spice"
+
+* supply and bench references, each through its source impedance
+vdd vdd 0 {vdd}
+vrefp refps 0 1.35
+rrefp refps refp 20
+crefp refp 0 100p
+vrefn refns 0 0.45
+rrefn refns refn 20
+crefn refn 0 100p
+vvcm vcms 0 0.9
+rvcm vcms vcm 20
+cvcm vcm 0 100p
+
+* input, clock and power-down
+vinp inps 0 {inp}
+rinp inps inp 200
+vinn inns 0 {inn}
+rinn inns inn 200
+vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
+rclk clks clk 100
+vpd pds 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
+rpd pds pd 100
+
+xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
+cy y 0 50f
+crun run 0 50f
+
+* Breakpoints every 0.5 ns through the comparator's decision window. Gear steps longer than
+* the latch's regeneration time damp its growing mode and give wrong decisions.
+{breakpoints}
+
+.options {options}
+.save v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+.tran 10n {stop} 0 {max_step}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata dc.txt v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+quit
+.endc
+.end
+"""
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    dc = float(os.environ["SIGNOFF_DC"])
+    run_latest = RELEASE + 2 * PERIOD
+    stop = run_latest + (CLOCKS + 1) * PERIOD
+    # Gear, because trapezoidal integration let a kick flip the comparator's latch; trtol 20 halves the
+    # run time and moves the integrator steps by under 0.1%.
+    breakpoints = "\n".join(
+        f"vtick{n} tick{n} 0 pulse(0 1 {HIGH + EDGE + offset * 1e-9:.4g} 20p 20p 20p {PERIOD})\nrtick{n} tick{n} 0 1k"
+        for n, offset in enumerate(np.arange(2.0, 8.01, 0.5)))
+    deck = DECK.format(breakpoints=breakpoints,
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
+        inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
+        release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 klu",
+    )
+    (folder / "dc.sp").write_text(deck)
+    (folder / "dc.txt").unlink(missing_ok=True)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
+    if done.returncode != 0 or failed:
+        sys.exit(f"ngspice failed (exit {done.returncode}): {failed[:2]}")
+
+    table = waveform.read(folder / "dc.txt")
+    time = table["time"]
+    run = waveform.column(table, "run")
+    rise = density.rising_crossing(time, run, vdd / 2)
+    instants = density.sampling_instants(rise, 0.0, PERIOD, HIGH + EDGE, CLOCKS, SAMPLE_DELAY)
+    bits = density.sample_bits(time, waveform.column(table, "y"), vdd / 2, instants)
+    v1 = waveform.column(table, "xmod.v1p") - waveform.column(table, "xmod.v1n")
+    v2 = waveform.column(table, "xmod.v2p") - waveform.column(table, "xmod.v2n")
+    running = time >= rise
+
+    print(f"density_error = {waveform.fmt(density.density_error(bits, dc))}")
+    print(f"ones = {int(bits.sum())}")
+    print(f"clocks = {len(bits)}")
+    print(f"run_rise_us = {waveform.fmt(rise * 1e6)}")
+    print(f"v1_peak_v = {waveform.fmt(np.abs(v1[running]).max() / 2)}")
+    print(f"v2_peak_v = {waveform.fmt(np.abs(v2[running]).max() / 2)}")
+    print(f"v1_end_v = {waveform.fmt(v1[-1])}")
+    print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before any circuit work by reviewers who had no part in it and read only the
+requirement and the plan. They worked concrete cases through it and recomputed its budgets. Each
+finding below was fixed in the plan, and none eases a limit of the specification. The last column
+names the test or run that covers the finding. Where a later part of the work covers it, that part is
+named and the finding stays open until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - With integrator gains of 0.5, a -3 dBFS sine drives v1 to 0.55 V and v2 to 0.64 V a side, past
+       the 0.32 V that a folded cascode holds at 1.62 V, ss, -40 C.
+     - fatal
+     - a1 = 0.25 (Ci1 = 2 pF, Cs1 stays 0.5 pF, so kT/C is unchanged)
+     - ``make budget`` prints the ideal swings; the dc bench prints v1_peak_v and v2_peak_v
+   * - 2
+     - The second integrator samples v1[n+1] within the same period. With its DAC branch at a2 the
+       loop's SQNR at -10 dBFS falls from 83.5 to 71.3 dB.
+     - serious
+     - b2 = a1 a2, giving the NTF (1 - z^-1)^2
+     - ``tests/test_loop.py``: double zero at z = 1, STF z^-1, and a spoiled NTF with b2 = a2
+   * - 3
+     - The standard PMOS needs 1.22 V of |Vgs| at ss, -40 C, so a PMOS diode over an NMOS diode does not
+       fit in 1.62 V, and a 1 um standard PMOS switch passes 1.3 MOhm at 0.9 V.
+     - fatal
+     - pfet_01v8_lvt in the bias core, the comparator latch and every mid-rail transmission gate
+     - startup and settle at the slow corner, -40 C
+   * - 4
+     - After a sleep the CMFB capacitors hold 0 V or have leaked to a rail, so the first integration
+       starts with the output common mode 0.1 to 0.29 V low.
+     - serious
+     - while run is low and the bias is up, each CMFB node is held at its branch's replica level;
+       run rises at the second rising edge after release
+     - wake with ``.ic`` on both CMFB nodes at 0 V and at vdd, every corner at -40, 27 and 85 C
+   * - 5
+     - A wake figure taken from a stretched phase passes an under-biased first integration, and the
+       0.1% band is below ngspice's default accuracy.
+     - serious
+     - wake judged on the real clock against the same step later in the run, at two release phases;
+       startup row 500 ns; reltol = 1e-5 in settle and wake
+     - wake releases 20 ns before a rising edge, 20 ns after a falling edge and 20 ns before a falling
+       edge. The run with a weakened start-up device comes with the planted faults.
+   * - 6
+     - The OTA rows need the extracted OTA, but a flat extraction of the first integrator leaves no place
+       for Tian's probe.
+     - serious
+     - the layout script draws the OTA as a cell of its own, probed at its ports
+     - the drawn first integrator and OTA (not built yet, listed in ``signoff/pending``)
+   * - 7
+     - Holding the CMFB node at a transient's value through 1 TOhm sets gain and margins at a wrong
+       operating point, since 0.1 mV there moves the output common mode by 0.12 to 0.19 V.
+     - serious
+     - a bench common-mode sense closes the CMFB loop at DC only, through 1 GOhm, and the bench fails
+       beyond 20 mV from vcm
+     - ota_ac prints cm_out_v and fails beyond 20 mV; its reference moved by 1 mV leaves gain and
+       margins in place
+   * - 8
+     - In the holding state the feedback factor rises to 0.95 and the load falls to 0.3 pF while gm and
+       the folding pole fall tenfold, leaving 24 to 44 deg.
+     - serious
+     - the OTA is sized for the second OTA's holding state first
+     - ota_ac prints pm_hold_deg for both OTAs at every corner, -40, 27 and 85 C
+   * - 9
+     - One 256-clock dc run costs 8 to 20 CPU minutes, so the 24 dc runs take 36 to 60 minutes.
+     - serious
+     - delays from kit RC, only the figures' nodes saved, the model skipped in mismatch samples
+     - ``make timing`` times a 10-clock dc run at the slow corner; the README records the figures
+   * - 10
+     - pd reached run only through the synchroniser, so up to 740 ns of unbiased conversion counted
+       as valid, and a 100 ns pd pulse never lowered run.
+     - minor
+     - pd clears the synchroniser asynchronously
+     - wake raises pd 10 ns after a rising and a falling edge and pulses it for 100 ns, and prints
+       run_fall_ns
+   * - 11
+     - The settling budget was light, the decision could arrive after p2d, and both DAC selects could
+       be high at once.
+     - minor
+     - budget updated; p2d waits for the latch's ready; DAC selects formed from the delayed phase
+     - settle at every corner; phase_gen bench prints the ready-to-p2d order
+   * - 12
+     - A phase-generator fault cannot fail settle if the settle bench holds no phase generator.
+     - minor
+     - the settle bench holds the phase generator and the bias core
+     - the settle bench itself; the planted faults come later
+   * - 13
+     - Worst over eight sine phases, v2 reaches 0.34 to 0.37 V a side at -3 dBFS, and peak SNDR falls to
+       78.6 dB if v1 clips at 0.24 V.
+     - serious
+     - a2 = 5/12 and b2 = 5/48; the model clips each integrator at its measured linear range
+     - ``make budget`` prints the worst-phase swings; the range bench prints each integrator's linear
+       range at every corner for the model
+   * - 14
+     - A 2 uA branch cannot move the current-source gate lines in 15 ns.
+     - serious
+     - current sources of ten units, nine switched in series, so the gate lines stay put
+     - settle prints switch_on_ns and bias_kick_mv, with the bias lines probed
+   * - 15
+     - A settle bench that steps from vcm with the smaller step measures an easier case.
+     - minor
+     - at least ten clocked periods first, the +0.169 V step, a non-zero start
+     - the settle bench: sixteen periods, then the +0.169 V step from -0.112 V a side
+   * - 16
+     - The comparator's threshold shifts by 2.7 to 4.6 mV with the stored bit.
+     - minor
+     - the offset is measured after each previous decision
+     - the comparator bench prints both thresholds
+   * - 17
+     - A transmission gate's resistance peaks at 0.74 to 0.82 V, not at 0.9 V.
+     - minor
+     - gates sized at 0.78 V
+     - settle at the slow corner, -40 C

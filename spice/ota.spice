@@ -1,0 +1,107 @@
+* folded-cascode ota with clocked adaptive bias and switched-capacitor cmfb
+
+.subckt ota_amp vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb
+
+* input pair, 40 um2 each for flicker noise and offset
+xinp fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xinn fp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Every current source is ten equal units, one always on and nine switched at the drain,
+* so its gate line keeps its level between full and floor bias.
+
+* tail, 2 uA units of short elements because their noise is common mode
+xtail1 ta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsw1 tail vdd ta1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail9 ta9 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtsw9 tail en ta9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* folding sources, 2 uA units
+xsrcp1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssw1p fp vss sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcp9 sp9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssw9p fp enb sp9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcn1 sn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssw1n fn vss sn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrcn9 sn9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xssw9n fn enb sn9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascodes, one device a side so that no unit switching lands on the cascode gate lines
+xcasp outp vcasp fp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasn outn vcasp fn vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcanp outp vcasn kp vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcann outn vcasn kn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* The cascode sources step by about 80 mV between floor and full bias, so the cascode
+* gate lines are decoupled heavily to keep that step off the current sources.
+xdcp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdcn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sinks set by the cmfb, 1 uA units
+xsnkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xksw1p kp vdd kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkp9 kp9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xksw9p kp en kp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xksw1n kn vdd kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkn9 kn9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xksw9n kn en kn9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The nine units of a source release channel charge onto their gate line when they turn on.
+* Dummy elements whose source and drain swing the other way put most of it back.
+xkbn enb vbn enb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkbp en vbp en vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkcm enb cmfb enb vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MIM trims that cancel the cascode-source step coupled onto the cascode gate lines
+xkcp vcasp enb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
+xkcn vcasn en sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
+
+* wire loads
+cw_outp outp vss 10f
+cw_outn outn vss 10f
+cw_fp fp vss 5f
+cw_fn fn vss 5f
+cw_tail tail vss 5f
+cw_vbn vbn vss 10f
+cw_vbp vbp vss 10f
+cw_vcasn vcasn vss 10f
+cw_vcasp vcasp vss 10f
+cw_en en vss 10f
+cw_enb enb vss 10f
+.ends ota_amp
+
+.subckt ota_tgate a b vdd vss on off
+xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ota_tgate
+
+.subckt ota_cmfb vdd vss outp outn cmfb vcm vrep pre preb xfer xferb rst rstb
+
+* sensing capacitors
+xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xccn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* refresh capacitors, precharged to vcm - vrep
+xcrp rcp rop sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcrn rcn ron sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xprop rop vcm vdd vss pre preb ota_tgate
+xpron ron vcm vdd vss pre preb ota_tgate
+xprcp rcp vrep vdd vss pre preb ota_tgate
+xprcn rcn vrep vdd vss pre preb ota_tgate
+xxfop rop outp vdd vss xfer xferb ota_tgate
+xxfon ron outn vdd vss xfer xferb ota_tgate
+xxfcp rcp cmfb vdd vss xfer xferb ota_tgate
+xxfcn rcn cmfb vdd vss xfer xferb ota_tgate
+
+* reset holds the control node at the replica level
+xrst cmfb vrep vdd vss rst rstb ota_tgate
+
+cw_cmfb cmfb vss 5f
+cw_pre pre vss 5f
+cw_xfer xfer vss 5f
+.ends ota_cmfb
+
+.subckt ota vdd vss inp inn outp outn cmfb vcm pre preb xfer xferb rst rstb vbn vbp vcasn vcasp vrep en enb
+xamp vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb ota_amp
+xcmfb vdd vss outp outn cmfb vcm vrep pre preb xfer xferb rst rstb ota_cmfb
+.ends ota
