@@ -16,11 +16,11 @@ budget:
 
 # the whole modulator at the typical corner, the three dc tests
 tt:
-	signoff sim $(CONFIG) dc --corner tt
+	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # cost of a 10-clock dc run at the slow corner
 timing:
-	DC_CLOCKS=10 signoff sim $(CONFIG) dc --corner slow --at dc=0
+	DC_CLOCKS=10 signoff sim $(CONFIG) dc --corner slow --at dc=0 --samples 0
 
 signoff:
 	signoff run $(CONFIG)

@@ -59,9 +59,10 @@ xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
 cy y 0 50f
 crun run 0 50f
 
-* Breakpoints every 0.5 ns through the comparator's decision window. Gear steps longer than
-* the latch's regeneration time damp its growing mode and give wrong decisions.
-{breakpoints}
+* Breakpoints every 1 ns from the comparator's clock to past p2d, repeated each period.
+* Longer Gear steps there let Newton land the regenerated latch in its other state.
+vtick tick 0 pwl(0 0 {ticks} {period} 0) r=0
+rtick tick 0 1k
 
 .options {options}
 .save v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
@@ -86,10 +87,8 @@ def main():
     stop = run_latest + (CLOCKS + 1) * PERIOD
     # Gear, because trapezoidal integration let a kick flip the comparator's latch; trtol 20 halves the
     # run time and moves the integrator steps by under 0.1%.
-    breakpoints = "\n".join(
-        f"vtick{n} tick{n} 0 pulse(0 1 {HIGH + EDGE + offset * 1e-9:.4g} 20p 20p 20p {PERIOD})\nrtick{n} tick{n} 0 1k"
-        for n, offset in enumerate(np.arange(2.0, 8.01, 0.5)))
-    deck = DECK.format(breakpoints=breakpoints,
+    ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.4g} 0" for offset in range(2, 31))
+    deck = DECK.format(ticks=ticks,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
         inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
         release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 klu",

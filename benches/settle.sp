@@ -53,7 +53,7 @@ cv2p v2p 0 30f
 cv2n v2n 0 30f
 crun run 0 50f
 
-.options reltol=1e-5 method=gear
+.options reltol=1e-5 method=gear klu
 .save v(clk) v(v1p) v(v1n) i(vdda) v(xint1.vbn) v(xint1.vbp) v(xint1.vcasn) v(xint1.vcasp) v(xint1.cmfb)
 .tran 0.1n 11u 0 2n
 

@@ -30,20 +30,14 @@ xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
 cy y 0 50f
 crun run 0 50f
 
-.options method=gear
-.save i(vdd) v(run)
+.options method=gear klu
+.save i(vdd) v(run) v(clk)
 .tran 0.1n 8u 0 2n
 
-* ten whole periods from 3 us, once run and the bias are steady; no figure unless run is high
 .control
+set wr_singlescale
+set wr_vecnames
 run
-meas tran idd_avg avg i(vdd) from=3u to=8u
-meas tran run_v find v(run) at=3u
-let idd_avg_ua = -idd_avg*1e6
-if run_v > 0.7
-  print idd_avg_ua
-else
-  echo "idd_avg_ua = nan"
-end
+wrdata supply.txt i(vdd) v(run) v(clk)
 .endc
 .end

@@ -38,7 +38,7 @@ crun run 0 50f
 * a long sleep leaves the cmfb nodes anywhere between the rails (icm 0 or 1 of vdd)
 .ic v(xmod.xint1.cmfb)={icm*vdd} v(xmod.xint2.cmfb)={icm*vdd}
 
-.options reltol=1e-5 method=gear
+.options reltol=1e-4 method=gear klu
 .save v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 .tran 0.1n 7.5u 0 2n
 

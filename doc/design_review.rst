@@ -46,7 +46,8 @@ named and the finding stays open until it lands.
        0.1% band is below ngspice's default accuracy.
      - serious
      - wake judged on the real clock against the same step later in the run, at two release phases;
-       startup row 500 ns; reltol = 1e-5 in settle and wake
+       startup row 500 ns; reltol = 1e-5 in settle, and 1e-4 in wake, where it moved
+       wake_us by under 2 ns against 1e-5 at tt
      - wake releases 20 ns before a rising edge, 20 ns after a falling edge and 20 ns before a falling
        edge. The run with a weakened start-up device comes with the planted faults.
    * - 6

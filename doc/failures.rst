@@ -83,6 +83,16 @@ cclk fell after p1 rose
    The first comparator clock (NOR of p1d and p1) fell 0.14 ns after p1 rose. cclk now stays high
    until p2d has fallen, which is 9 to 14 ns before p1 rises.
 
+Synchroniser passed a 1 through both flip-flops at one edge
+   In two of the three dc runs of one mismatch sample at tt, run rose at the first rising clock edge
+   after release, 200 ns after it, instead of at the second. q1 rose 0.23 ns after the edge while
+   the second flip-flop's master was still open, because both flip-flops share the slow gated clock
+   and have no non-overlap of their own. q1 now reaches the second flip-flop through an RC delay of
+   about 4 ns. The clear is also released about 4 ns after pd, since at release the gated clock
+   falls while the master is about to pass a 1. With these changes run rose at the second edge in
+   all 30 samples of 2-clock runs at tt and slow. Those samples draw new mismatch, because the added
+   devices take their own draws, so the failing draw itself was not repeated.
+
 Coarse time step in the threshold search
    A bisection at 1 ns steps found a false 0.79 mV threshold at the slow corner. The search uses
    0.1 ns steps.
@@ -104,4 +114,18 @@ Lost integrations from an undecided comparator
 Gear integration with loose time-step control froze the latch
    With trtol = 20 the StrongARM stayed balanced for whole phases on inputs of 16 to 70 mV in 9 of
    117 periods, because large Gear steps damp the latch's growing mode. Trapezoidal integration
-   instead let a switching kick flip the latch. The dc bench keeps Gear with the default trtol.
+   instead let a switching kick flip the latch. The dc bench keeps Gear.
+
+A long time step flipped the regenerated latch
+   At ss, 1.62 V, -40 C, with trtol = 20 and forced time points only through the first 8 ns of the
+   decision, 6 of 38 decisions came out wrong, one of them on -281 mV. The StrongARM had decided,
+   and a single 2.6 ns step near the rise of p2 ended with the latch in its other state, which the
+   time-step control passed because the latch nodes hold only a few fC. The dc bench now forces a
+   time point every 1 ns from 2 to 30 ns after the falling clock edge, through p2d's rise. A run of the
+   same length then gave no wrong decision in 38, and took 24% less CPU time than the earlier
+   forced points, which were pulses with 20 ps edges.
+
+No reference step in the wake bench at the fast corner
+   At ff, 1.98 V the only later decision equal to the first one fell exactly eight periods after
+   it, and rounding in the edge times left it out of the search, so wake printed no figure. The
+   search now starts half a period earlier.

@@ -5,8 +5,6 @@ centre. As a post, reads range.txt from $SIGNOFF_DIR (the swept input, vout and 
 the range a side (half the differential output) at each end and the smaller of the two.
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -49,7 +47,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"])
-    except (BadTable, KeyError) as error:
-        sys.exit(f"range: {error}")
+    waveform.run_post("range", main)

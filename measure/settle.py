@@ -4,8 +4,6 @@ As a post, reads settle.txt from $SIGNOFF_DIR (time, clk, v1p, v1n, i(vdda) and 
 settle_ns, the step, the bias switch-on and the largest kick on the bias lines.
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -103,7 +101,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"])
-    except (BadTable, KeyError) as error:
-        sys.exit(f"settle: {error}")
+    waveform.run_post("settle", main)

@@ -5,8 +5,6 @@ output currents of both copies and the released copy's supply current) and start
 copy's output currents swept over its supply) from $SIGNOFF_DIR.
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -143,7 +141,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"])
-    except (BadTable, KeyError) as error:
-        sys.exit(f"startup: {error}")
+    waveform.run_post("startup", main)

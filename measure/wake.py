@@ -9,8 +9,6 @@ run, wake_us, run_rise_us, first_error (the first integration's error at its pha
 the step) and run_fall_ns (pd rising to run falling, at the end of the run).
 """
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -45,7 +43,8 @@ def reference_step(time, clock, y, v1, level, first_start, stop, bit):
     rising, falling = crossings(time, clock, level)
     period = np.median(np.diff(rising))
     chosen = None
-    for start in falling[falling >= first_start + STEADY_PERIODS * period]:
+    # half a period of slack, so an edge exactly STEADY_PERIODS later is not lost to rounding
+    for start in falling[falling >= first_start + (STEADY_PERIODS - 0.5) * period]:
         ends = rising[rising > start]
         if not ends.size or ends[0] > stop or start + Y_DELAY > time[-1]:
             break
@@ -114,7 +113,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ["SIGNOFF_DIR"])
-    except (BadTable, KeyError) as error:
-        sys.exit(f"wake: {error}")
+    waveform.run_post("wake", main)

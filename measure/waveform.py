@@ -1,6 +1,8 @@
 """Tables that ngspice writes with wrdata, under wr_singlescale and wr_vecnames."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -53,3 +55,11 @@ def value_at(time, values, when):
 def fmt(number):
     """A figure for signoff: a plain number, or nan, which it reads as no value."""
     return "nan" if number is None or not math.isfinite(number) else f"{number:.6g}"
+
+
+def run_post(name, main):
+    """Run a bench's post on $SIGNOFF_DIR, exiting non-zero with the reason when its input is bad."""
+    try:
+        main(os.environ["SIGNOFF_DIR"])
+    except (BadTable, KeyError) as error:
+        sys.exit(f"{name}: {error}")

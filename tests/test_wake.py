@@ -10,9 +10,10 @@ PERIOD, HIGH, VDD = 500e-9, 250e-9, 1.8
 
 
 def record(release=1.23e-6, run_at=2.0e-6, first_tau=20e-9, tau=10e-9, stop=9e-6, pd_again=None, fall_delay=5e-9,
-           first_bit=1):
-    time = np.arange(0, stop, 0.5e-9)
+           first_bit=1, ones_every=3, first_fall_lag=0.0):
+    time = np.arange(0, stop, 0.1e-9)
     clock = np.where((time % PERIOD) < HIGH, VDD, 0.0)
+    clock[(time >= run_at + HIGH) & (time < run_at + HIGH + first_fall_lag)] = VDD
     pd = np.where(time < release, VDD, 0.0)
     run = np.where(time >= run_at, VDD, 0.0)
     if pd_again is not None:
@@ -22,8 +23,9 @@ def record(release=1.23e-6, run_at=2.0e-6, first_tau=20e-9, tau=10e-9, stop=9e-6
     v1 = np.zeros_like(time)
     level = 0.0
     starts = [run_at + HIGH + k * PERIOD for k in range(int((stop - run_at) / PERIOD))]
+    starts[0] += first_fall_lag
     for k, start in enumerate(starts):
-        bit = first_bit if k % 3 == 0 else 1 - first_bit
+        bit = first_bit if k % ones_every == 0 else 1 - first_bit
         y[time >= start + 30e-9] = VDD * bit
         step = -0.3 if bit else 0.1
         rate = first_tau if k == 0 else tau
@@ -73,6 +75,15 @@ def test_no_release_or_no_run_fails():
         wake.wake(time, clock, np.full_like(time, VDD), run, y, v1, 0.9)
     with pytest.raises(BadTable):
         wake.wake(time, clock, pd, np.zeros_like(time), y, v1, 0.9)
+
+
+def test_reference_exactly_steady_periods_later():
+    run_at = 2.0e-6
+    again = run_at + HIGH + 8.9 * PERIOD
+    table = record(ones_every=wake.STEADY_PERIODS, pd_again=again, first_fall_lag=0.3e-9)
+    settled, _, share = wake.wake(*table, 0.9)
+    assert settled == pytest.approx(2.2503e-6 + 20e-9 * math.log(1000) - 1.23e-6, abs=2e-9)
+    assert share < 1e-3
 
 
 def test_too_short_for_a_reference_fails():
