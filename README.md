@@ -79,7 +79,9 @@ drawn first integrator are not built yet. They stand in signoff/pending with the
 One 256-clock dc run took 8.6 to 10.8 CPU minutes in that run, 232 CPU minutes for its 24 dc runs
 (each run prints its own `cpu_minutes`). `make timing`, a 10-clock dc run at the slow corner, took
 0.50 CPU minutes. The whole `signoff run` makes about 80 ngspice runs and took 44 minutes on 8
-cores, so CI takes longer than the 30 minutes that it aims at. The dc runs take most of it.
+cores. `bash .ci/run` on a clean clone of these sources, with an empty HOME, took 43 minutes of
+wall time and printed the same figures. That is longer than the 30 minutes that CI aims at, and
+the dc runs take most of it.
 
 ## Set-up and use
 
@@ -89,6 +91,10 @@ modulator at the typical corner, the three DC tests of function_tt:
 
     make test
     make tt
+
+`make tt` prints a line for each row that the dc bench serves. It exits with an error while
+model_agreement, which compares the dc runs with the model, has no model to compare with. The
+function_tt line is the result.
 
 `make budget` prints the Python budget of finite-gain leakage, incomplete settling and kT/C, and
 `make timing` times a 10-clock DC run at the slow corner.
