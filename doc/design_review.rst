@@ -79,9 +79,10 @@ named and the finding stays open until it lands.
      - pd reached run only through the synchroniser, so up to 740 ns of unbiased conversion counted
        as valid, and a 100 ns pd pulse never lowered run.
      - minor
-     - pd clears the synchroniser asynchronously
+     - pd clears the synchroniser asynchronously. The clear is released 1.7 to 2.6 ns after pd and
+       q1 reaches the second flip-flop 1.6 to 2.3 ns late, away from the gated clock's edges
      - wake raises pd 10 ns after a rising and a falling edge and pulses it for 100 ns, and prints
-       run_fall_ns
+       run_fall_ns. dc prints run_rise_us in every run and mismatch sample
    * - 11
      - The settling budget was light, the decision could arrive after p2d, and both DAC selects could
        be high at once.

@@ -88,10 +88,12 @@ Synchroniser passed a 1 through both flip-flops at one edge
    after release, 200 ns after it, instead of at the second. q1 rose 0.23 ns after the edge while
    the second flip-flop's master was still open, because both flip-flops share the slow gated clock
    and have no non-overlap of their own. q1 now reaches the second flip-flop through an RC delay of
-   about 4 ns. The clear is also released about 4 ns after pd, since at release the gated clock
-   falls while the master is about to pass a 1. With these changes run rose at the second edge in
-   all 30 samples of 2-clock runs at tt and slow. Those samples draw new mismatch, because the added
-   devices take their own draws, so the failing draw itself was not repeated.
+   1.6 to 2.3 ns over the corners. The clear is also released 1.7 to 2.6 ns after pd, since at
+   release the gated clock falls while the master is about to pass a 1. A first try with a resistor
+   a quarter as long gave only 0.6 to 1.3 ns, which was lengthened. With the final delays run rose
+   at the second edge in all 30 samples of 2-clock dc runs at tt and slow. Those samples draw new
+   mismatch, because the added devices take their own draws, so the failing draw itself was not
+   repeated.
 
 Coarse time step in the threshold search
    A bisection at 1 ns steps found a false 0.79 mV threshold at the slow corner. The search uses

@@ -34,9 +34,9 @@ xckpn vdd vss clk pdb ckpb nand2 wn=0.6 wp=0.6
 xckp vdd vss ckpb ckp inv wn=0.6 wp=1.2
 xpdin vdd vss pd pdb inv wn=0.42 wp=0.84
 
-* Clear set at once by pd but released about 4 ns after it, so the gated clock's
+* Clear set at once by pd but released 1.7 to 2.6 ns after it, so the gated clock's
 * falling edge at release has passed before the master can pass a 1.
-xrclr pdb clrrc vss sky130_fd_pr__res_high_po w=0.35 l=20
+xrclr pdb clrrc vss sky130_fd_pr__res_high_po w=0.35 l=80
 xcclr vss clrrc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xclrs vdd vss clrrc pdlate phase_gen_sense
 xclrbn vdd vss pd pdlate clrb nor2 wn=0.42 wp=1
@@ -47,8 +47,8 @@ xsync1 vdd vss vdd ckf ckfb clr clrb q1 phase_gen_dffc
 xsync2 vdd vss q1d ckf ckfb clr clrb q2 phase_gen_dffc
 
 * Both flip-flops share the slow gated clock, and with mismatch q1 passed straight
-* through the second one at the same edge. q1 reaches it about 4 ns late.
-xrq1 q1 q1rc vss sky130_fd_pr__res_high_po w=0.35 l=20
+* through the second one at the same edge. q1 reaches it 1.6 to 2.3 ns late.
+xrq1 q1 q1rc vss sky130_fd_pr__res_high_po w=0.35 l=80
 xcq1 vss q1rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1s vdd vss q1rc q1late phase_gen_sense
 xq1d vdd vss q1late q1d inv wn=0.42 wp=0.84
