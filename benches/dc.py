@@ -85,8 +85,8 @@ def main():
     dc = float(os.environ["SIGNOFF_DC"])
     run_latest = RELEASE + 2 * PERIOD
     stop = run_latest + (CLOCKS + 1) * PERIOD
-    # Gear, because trapezoidal integration let a kick flip the comparator's latch; trtol 20 halves the
-    # run time and moves the integrator steps by under 0.1%.
+    # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 for run
+    # time, with the forced time points above guarding the decision.
     ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.4g} 0" for offset in range(2, 31))
     deck = DECK.format(ticks=ticks,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,

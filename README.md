@@ -33,16 +33,17 @@ function (1 - z^-1)^2.
 ## Results
 
 Every figure below comes from the schematic: every block as transistors on the kit's models, with
-junction areas and estimated wire loads, and no block drawn yet. All were printed by one whole
-`signoff run signoff/modulator.toml` on the sources of this commit (2026-12-20, 44 minutes of wall time on 8 cores). The corners are the
+junction areas and estimated wire loads, and no block drawn yet. All were printed by the
+`signoff run signoff/modulator.toml` inside one `bash .ci/run` on a clean clone of these sources
+(2026-12-20). The corners are the
 specification's tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high resistors and capacitors) and fast
 (ff, 1.98 V, 85 C, low resistors and capacitors). A bench with a temperature sweep ran at -40, 27
 and 85 C at each corner, and the worst value is given.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| function_tt, ones_density | ones over 256 clocks at -0.5, 0, +0.5 of full scale | ideal 64, 128, 192 | 65, 128, 192 | 64, 128, 192 | 64, 127, 192 | dc |
-| function_tt, ones_density | worst ones-density error | at most 0.02 | 0.0039 | 0 | 0.0039 | dc |
+| function_tt, ones_density | ones over 256 clocks at -0.5, 0, +0.5 of full scale | ideal 64, 128, 192 | 64, 128, 192 | 64, 128, 192 | 64, 128, 192 | dc |
+| function_tt, ones_density | worst ones-density error | at most 0.02 | 0 | 0 | 0 | dc |
 | settle | half-scale step to 0.1%, bias switch-on included | at most 200 ns | 123.3 ns | 167.1 ns | 97.0 ns | settle |
 | wake | power-down release to the first integration settled | at most 2 us | 1.149 us | 1.199 us | 1.121 us | wake |
 | wake_stretch | the same at the corner's own temperature, stretch row | at most 1 us | missed, 1.147 us | missed, 1.199 us | missed, 1.121 us | wake |
@@ -58,11 +59,11 @@ and 85 C at each corner, and the worst value is given.
 The wake figures are the worst of three releases (20 ns before a rising edge, 20 ns after a falling
 edge and 20 ns before a falling edge), with the CMFB nodes started at 0 V in the first and at vdd
 in the others. Wake within 1 us is met only when pd is released just before a rising clock edge
-(0.87 to 0.95 us over the corners). pd rising takes run low within 0.9 ns at every corner.
+(0.86 to 0.95 us over the corners). pd rising takes run low within 0.9 ns at every corner.
 
 The five mismatch samples at tt counted 64 to 66, 127 to 130 and 191 to 194 ones. The dc runs
-printed peaks of the first integrator's output up to 0.40 V a side at the three corners and 0.44 V
-in the mismatch samples, and of the second's up to 0.31 V. The linear range at ss, 1.62 V, 85 C is
+printed peaks of the first integrator's output up to 0.33 V a side at the three corners and 0.47 V
+in the mismatch samples, and of the second's up to 0.23 V and 0.28 V. The linear range at ss, 1.62 V, 85 C is
 0.196 V a side, under the 0.28 V that v1 reaches at -3 dBFS in the ideal loop, so the model must
 show what that clipping costs.
 
@@ -76,12 +77,11 @@ drawn first integrator are not built yet. They stand in signoff/pending with the
 
 ### Run time
 
-One 256-clock dc run took 8.6 to 10.8 CPU minutes in that run, 232 CPU minutes for its 24 dc runs
+One 256-clock dc run took 8.8 to 13.3 CPU minutes in that run, 268 CPU minutes for its 24 dc runs
 (each run prints its own `cpu_minutes`). `make timing`, a 10-clock dc run at the slow corner, took
-0.50 CPU minutes. The whole `signoff run` makes about 80 ngspice runs and took 44 minutes on 8
-cores. `bash .ci/run` on a clean clone of these sources, with an empty HOME, took 43 minutes of
-wall time and printed the same figures. That is longer than the 30 minutes that CI aims at, and
-the dc runs take most of it.
+0.49 CPU minutes. The whole `signoff run` makes about 80 ngspice runs, and `bash .ci/run` took 51
+minutes of wall time on 8 cores with an empty HOME. That is longer than the 30 minutes that CI aims
+at, and the dc runs take most of it.
 
 ## Set-up and use
 
