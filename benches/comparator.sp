@@ -27,17 +27,17 @@ rclk clks clk 1k
 vrsts rsts 0 pwl(0 {vdd} 400n {vdd} 401n 0)
 rrst rsts rst 1k
 
-xdut vdd 0 inp inn clk rst y yb ready comparator
+xdut vdd 0 inp inn clk rst y yb ready fosca_comparator
 
 * four dac select gates on each output, and the output pin on y
-xsely1 vddl 0 y p1 sy1 nand2
-xsely2 vddl 0 y p1 sy2 nand2
-xsely3 vddl 0 y p1 sy3 nand2
-xsely4 vddl 0 y p1 sy4 nand2
-xselyb1 vddl 0 yb p1 syb1 nand2
-xselyb2 vddl 0 yb p1 syb2 nand2
-xselyb3 vddl 0 yb p1 syb3 nand2
-xselyb4 vddl 0 yb p1 syb4 nand2
+xsely1 vddl 0 y p1 sy1 fosca_nand2
+xsely2 vddl 0 y p1 sy2 fosca_nand2
+xsely3 vddl 0 y p1 sy3 fosca_nand2
+xsely4 vddl 0 y p1 sy4 fosca_nand2
+xselyb1 vddl 0 yb p1 syb1 fosca_nand2
+xselyb2 vddl 0 yb p1 syb2 fosca_nand2
+xselyb3 vddl 0 yb p1 syb3 fosca_nand2
+xselyb4 vddl 0 yb p1 syb4 fosca_nand2
 vp1 p1 0 {vdd}
 cpin y 0 50f
 

@@ -31,7 +31,7 @@ DECK = """\
 * dc test of the modulator
 .include "{header}"
 .include "{netlist}"
-.include "{root}/spice/modulator.spice"
+.include "{root}/spice/fosca_modulator.spice"
 
 * supply and bench references, each through its source impedance
 vdd vdd 0 {vdd}
@@ -55,7 +55,7 @@ rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
 rpd pds pd 100
 
-xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
+xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
 cy y 0 50f
 crun run 0 50f
 

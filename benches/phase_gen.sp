@@ -25,7 +25,7 @@ rinp inps inp 2k
 rinn inns inn 2k
 xcinp inp 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
 xcinn inn 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12 mult=1
-xcmp vddc 0 inp inn cclk rst y yb ready comparator
+xcmp vddc 0 inp inn cclk rst y yb ready fosca_comparator
 cpin y 0 50f
 
 * eight transmission gates on each phase pair, held at 0.78 V
@@ -45,10 +45,10 @@ xlrstn mid rst mid 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=8 ad=1.16 as=1.16 pd=8
 xlrstp mid rstb mid vddl sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 m=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * bias-branch select inputs and the run pin
-xlfull1 vddl 0 full1 nfull1 inv
-xlfull1b vddl 0 full1 nfull1b inv
-xlfull2 vddl 0 full2 nfull2 inv
-xlfull2b vddl 0 full2 nfull2b inv
+xlfull1 vddl 0 full1 nfull1 fosca_inv
+xlfull1b vddl 0 full1 nfull1b fosca_inv
+xlfull2 vddl 0 full2 nfull2 fosca_inv
+xlfull2b vddl 0 full2 nfull2b fosca_inv
 crun run 0 50f
 
 .control

@@ -1,4 +1,5 @@
 linear output range of the integrators' ota at full bias
+.include ../spice/fosca_ota.spice
 * The ota runs open loop with its output common mode closed at DC by a bench sense through
 * 1 GOhm, and a differential input is swept. The post finds where the incremental gain falls
 * to half its value at the centre.
@@ -7,10 +8,10 @@ vdd vdd 0 {vdd}
 vvcm vcms 0 0.9
 rvcm vcms vcm 100
 
-xcore vdd 0 0 iref spare bias_core
+xcore vdd 0 0 iref spare fosca_bias_core
 xspare spare spare 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbias vdd 0 iref 0 vdd vbn vbp vcasn vcasp vrep en enb bias_branch
-xota vdd 0 inp inn outp outn cmfb vcm 0 vdd vdd 0 0 vdd vbn vbp vcasn vcasp vrep en enb ota
+xbias vdd 0 iref 0 vdd vbn vbp vcasn vcasp vrep en enb fosca_bias_branch
+xota vdd 0 inp inn outp outn cmfb vcm 0 vdd vdd 0 0 vdd vbn vbp vcasn vcasp vrep en enb fosca_ota
 
 * summing nodes driven about vcm
 vdiff diff 0 0

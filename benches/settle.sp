@@ -1,6 +1,6 @@
 settle test of the first integrator, loaded by the second
-.include ../spice/integrator1.spice
-.include ../spice/integrator2.spice
+.include ../spice/fosca_integrator1.spice
+.include ../spice/fosca_integrator2.spice
 
 * x = +0.5 of full scale. Decisions 0 1 1 1 (from the first, at 1.25 us: 1 1 0 1) keep v1 periodic
 * between -0.112 and +0.056 V a side, and each decision 0 gives the larger half-scale step
@@ -44,11 +44,11 @@ vcmpn cmpn 0 0.9
 vcmps cmps 0 pwl(0 0.88 550n 0.88 551n 0.92 2000n 0.92) r=0
 rcmp cmps cmpp 1k
 
-xphase vdd 0 clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb full1 full2 cclk rst rstb run phase_gen
-xcore vdd 0 pd iref1 iref2 bias_core
-xint1 vdda 0 inp inn refp refn vcm y yb v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb rst rstb full1 iref1 pd integrator1
-xint2 vdd 0 v1p v1n refp refn vcm y yb v2p v2n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb rst rstb full2 iref2 pd integrator2
-xcomp vdd 0 cmpp cmpn cclk rst y yb ready comparator
+xphase vdd 0 clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb full1 full2 cclk rst rstb run fosca_phase_gen
+xcore vdd 0 pd iref1 iref2 fosca_bias_core
+xint1 vdda 0 inp inn refp refn vcm y yb v1p v1n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb rst rstb full1 iref1 pd fosca_integrator1
+xint2 vdd 0 v1p v1n refp refn vcm y yb v2p v2n p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb rst rstb full2 iref2 pd fosca_integrator2
+xcomp vdd 0 cmpp cmpn cclk rst y yb ready fosca_comparator
 cv2p v2p 0 30f
 cv2n v2n 0 30f
 crun run 0 50f

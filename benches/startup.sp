@@ -15,21 +15,21 @@ vdda vdda 0 {vdd}
 vddab vddab 0 {vdd}
 vpda pdas 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 rpda pdas pda 100
-xcorea vdda 0 pda oa1 oa2 bias_core
+xcorea vdda 0 pda oa1 oa2 fosca_bias_core
 vma1 oa1 ia1 0
 vma2 oa2 ia2 0
-xbranch1a vddab 0 ia1 pda vddab vbna1 vbpa1 vcasna1 vcaspa1 vrepa1 ena1 enba1 bias_branch
-xbranch2a vddab 0 ia2 pda vddab vbna2 vbpa2 vcasna2 vcaspa2 vrepa2 ena2 enba2 bias_branch
+xbranch1a vddab 0 ia1 pda vddab vbna1 vbpa1 vcasna1 vcaspa1 vrepa1 ena1 enba1 fosca_bias_branch
+xbranch2a vddab 0 ia2 pda vddab vbna2 vbpa2 vcasna2 vcaspa2 vrepa2 ena2 enba2 fosca_bias_branch
 
 * copy b: supply ramped from 0 over {ramp}, pd low throughout
 vddb vddb 0 pwl(0 0 {ramp} {vdd})
 vpdb pdbs 0 0
 rpdb pdbs pdb 100
-xcoreb vddb 0 pdb ob1 ob2 bias_core
+xcoreb vddb 0 pdb ob1 ob2 fosca_bias_core
 vmb1 ob1 ib1 0
 vmb2 ob2 ib2 0
-xbranch1b vddb 0 ib1 pdb vddb vbnb1 vbpb1 vcasnb1 vcaspb1 vrepb1 enb1 enbb1 bias_branch
-xbranch2b vddb 0 ib2 pdb vddb vbnb2 vbpb2 vcasnb2 vcaspb2 vrepb2 enb2 enbb2 bias_branch
+xbranch1b vddb 0 ib1 pdb vddb vbnb1 vbpb1 vcasnb1 vcaspb1 vrepb1 enb1 enbb1 fosca_bias_branch
+xbranch2b vddb 0 ib2 pdb vddb vbnb2 vbpb2 vcasnb2 vcaspb2 vrepb2 enb2 enbb2 fosca_bias_branch
 
 .save v(pda) v(vddb) i(vma1) i(vma2) i(vmb1) i(vmb2) i(vdda)
 * gear, because trapezoidal integration rang by several percent on the ammeter currents

@@ -1,5 +1,5 @@
 average supply current of the converting modulator
-.include ../spice/modulator.spice
+.include ../spice/fosca_modulator.spice
 
 .param x=0.3
 .param period=500n high=249n edge=1n release=300n
@@ -26,7 +26,7 @@ rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 rpd pds pd 100
 
-xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
+xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
 cy y 0 50f
 crun run 0 50f
 

@@ -1,5 +1,5 @@
 wake-up of the modulator from power-down
-.include ../spice/modulator.spice
+.include ../spice/fosca_modulator.spice
 
 * x = -0.5 of full scale, so the first decision (y = 1) gives the larger step
 .param x=-0.5
@@ -31,7 +31,7 @@ rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0 {again} 0 {again + edge} {vdd} {again + pulse} {vdd} {again + pulse + edge} 0)
 rpd pds pd 100
 
-xmod vdd 0 clk pd inp inn refp refn vcm y run modulator
+xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
 cy y 0 50f
 crun run 0 50f
 

@@ -1,6 +1,6 @@
-* folded-cascode ota with clocked adaptive bias and switched-capacitor cmfb
+* folded-cascode ota with clocked adaptive bias
 
-.subckt ota_amp vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb
+.subckt fosca_ota_amp vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb
 
 * input pair, 40 um2 each for flicker noise and offset
 xinp fn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -68,40 +68,4 @@ cw_vcasn vcasn vss 10f
 cw_vcasp vcasp vss 10f
 cw_en en vss 10f
 cw_enb enb vss 10f
-.ends ota_amp
-
-.subckt ota_tgate a b vdd vss on off
-xn a on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xp a off b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends ota_tgate
-
-.subckt ota_cmfb vdd vss outp outn cmfb vcm vrep pre preb xfer xferb rst rstb
-
-* sensing capacitors
-xccp cmfb outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccn cmfb outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* refresh capacitors, precharged to vcm - vrep
-xcrp rcp rop sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcrn rcn ron sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xprop rop vcm vdd vss pre preb ota_tgate
-xpron ron vcm vdd vss pre preb ota_tgate
-xprcp rcp vrep vdd vss pre preb ota_tgate
-xprcn rcn vrep vdd vss pre preb ota_tgate
-xxfop rop outp vdd vss xfer xferb ota_tgate
-xxfon ron outn vdd vss xfer xferb ota_tgate
-xxfcp rcp cmfb vdd vss xfer xferb ota_tgate
-xxfcn rcn cmfb vdd vss xfer xferb ota_tgate
-
-* reset holds the control node at the replica level
-xrst cmfb vrep vdd vss rst rstb ota_tgate
-
-cw_cmfb cmfb vss 5f
-cw_pre pre vss 5f
-cw_xfer xfer vss 5f
-.ends ota_cmfb
-
-.subckt ota vdd vss inp inn outp outn cmfb vcm pre preb xfer xferb rst rstb vbn vbp vcasn vcasp vrep en enb
-xamp vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb ota_amp
-xcmfb vdd vss outp outn cmfb vcm vrep pre preb xfer xferb rst rstb ota_cmfb
-.ends ota
+.ends fosca_ota_amp

@@ -1,11 +1,11 @@
-.include gates.spice
+.include fosca_gates.spice
 
-.subckt comparator vdd vss inp inn clk rst y yb ready
+.subckt fosca_comparator vdd vss inp inn clk rst y yb ready
 
 * clock gated by reset
-xrstinv vdd vss rst rstb inv wn=0.42 wp=0.84
-xclkgate vdd vss clk rstb clkn nand2 wn=1 wp=1
-xclkbuf vdd vss clkn cki inv wn=2 wp=2
+xrstinv vdd vss rst rstb fosca_inv wn=0.42 wp=0.84
+xclkgate vdd vss clk rstb clkn fosca_nand2 wn=1 wp=1
+xclkbuf vdd vss clkn cki fosca_inv wn=2 wp=2
 cw_cki cki vss 5f
 
 * input pair of 2 um^2 for offset, still under 20 ff per input
@@ -31,23 +31,23 @@ xpredn din cki vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 
 * Buffer both latch nodes with equal inverters before the sr latch. Driven
 * straight, the nand inputs load sp and sn by the stored bit and shift the threshold.
-xbufp vdd vss sp ap inv wn=0.42 wp=0.84
-xbufn vdd vss sn an inv wn=0.42 wp=0.84
-xbufp2 vdd vss ap apb inv wn=0.42 wp=0.84
-xbufn2 vdd vss an anb inv wn=0.42 wp=0.84
+xbufp vdd vss sp ap fosca_inv wn=0.42 wp=0.84
+xbufn vdd vss sn an fosca_inv wn=0.42 wp=0.84
+xbufp2 vdd vss ap apb fosca_inv wn=0.42 wp=0.84
+xbufn2 vdd vss an anb fosca_inv wn=0.42 wp=0.84
 
 * sr latch, y and yb each drive four select gates and y the output pin
 * nand2 sized as the nand3 so both buffers see the same load
-xlatchy vdd vss apb yb y nand2 wn=3 wp=3
-xlatchyb vdd vss anb y rstb yb nand3 wn=3 wp=3
+xlatchy vdd vss apb yb y fosca_nand2 wn=3 wp=3
+xlatchyb vdd vss anb y rstb yb fosca_nand3 wn=3 wp=3
 cw_y y vss 10f
 cw_yb yb vss 10f
 
 * ready once the latch output that moves last agrees with the strongarm
-xagreep vdd vss apb yb agreep nor2 wn=0.42 wp=1
-xagreen vdd vss anb y agreen nor2 wn=0.42 wp=1
-xnotready vdd vss agreep agreen notready nor2 wn=0.42 wp=1
-xready vdd vss notready ready inv wn=0.6 wp=1.2
+xagreep vdd vss apb yb agreep fosca_nor2 wn=0.42 wp=1
+xagreen vdd vss anb y agreen fosca_nor2 wn=0.42 wp=1
+xnotready vdd vss agreep agreen notready fosca_nor2 wn=0.42 wp=1
+xready vdd vss notready ready fosca_inv wn=0.6 wp=1.2
 cw_ready ready vss 5f
 
-.ends comparator
+.ends fosca_comparator

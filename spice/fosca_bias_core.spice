@@ -1,6 +1,6 @@
 * self-biased constant-gm current reference
 
-.subckt bias_core vdd vss pd ibias1 ibias2
+.subckt fosca_bias_core vdd vss pd ibias1 ibias2
 
 * power-down inverter
 xinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,4 +50,4 @@ cw_vn vn vss 10f
 cw_ibias1 ibias1 vss 20f
 cw_ibias2 ibias2 vss 20f
 
-.ends bias_core
+.ends fosca_bias_core

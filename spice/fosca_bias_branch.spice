@@ -1,19 +1,19 @@
 * bias branch: gate lines for one ota, its replica sink level and the unit enables
 
 * enable logic, long channels to keep its leakage low in power-down
-.subckt branch_inv vdd vss a y
+.subckt fosca_branch_inv vdd vss a y
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends branch_inv
+.ends fosca_branch_inv
 
-.subckt branch_nor2 vdd vss a b y
+.subckt fosca_branch_nor2 vdd vss a b y
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa x a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb y b x vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends branch_nor2
+.ends fosca_branch_nor2
 
-.subckt bias_branch vdd vss iref pd full vbn vbp vcasn vcasp vrep en enb
+.subckt fosca_bias_branch vdd vss iref pd full vbn vbp vcasn vcasp vrep en enb
 
 * reference diode, long for matching with the line mirrors
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -57,7 +57,7 @@ xrnk rk2 vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.5
 xwm wd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwr wd iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwc wd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwi vdd vss wd wb branch_inv
+xwi vdd vss wd wb fosca_branch_inv
 xws vbp wb wk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwk wk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -66,7 +66,7 @@ xwk wk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.5
 xvm vd vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvr vd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvc vd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvi vdd vss vd vdb branch_inv
+xvi vdd vss vd vdb fosca_branch_inv
 xvs vrep vdb vk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvk vk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -80,14 +80,14 @@ xpdbp vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpdcp vcasp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * unit enables
-xipd vdd vss pd pdb branch_inv
-xifl vdd vss full fullb branch_inv
-xnen vdd vss fullb pd en branch_nor2
-xien vdd vss en enb branch_inv
+xipd vdd vss pd pdb fosca_branch_inv
+xifl vdd vss full fullb fosca_branch_inv
+xnen vdd vss fullb pd en fosca_branch_nor2
+xien vdd vss en enb fosca_branch_inv
 
 cw_vbn vbn vss 10f
 cw_vbp vbp vss 10f
 cw_vcasn vcasn vss 10f
 cw_vcasp vcasp vss 10f
 cw_vrep vrep vss 10f
-.ends bias_branch
+.ends fosca_bias_branch
