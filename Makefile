@@ -1,6 +1,6 @@
 CONFIG := signoff/modulator.toml
 
-.PHONY: all setup test budget tt timing signoff ci clean
+.PHONY: all setup test budget tt timing layout signoff ci clean
 
 all: test budget
 
@@ -21,6 +21,14 @@ tt:
 # cost of a 10-clock dc run at the slow corner
 timing:
 	DC_CLOCKS=10 signoff sim $(CONFIG) dc --corner slow --at dc=0 --samples 0
+
+# drawn cells, into build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch
+
+layout:
+	mkdir -p build/layout
+	for cell in $(LEAVES); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; done
 
 signoff:
 	signoff run $(CONFIG)

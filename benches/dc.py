@@ -1,8 +1,9 @@
 """DC test of the whole modulator: ones over 256 clocks from run's rise at one input level.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DC set.
-Prints density_error, the ones count, the integrator peaks and v1 at the end (an analog figure that
-shows mismatch acting).
+Prints density_error, the ones count, each integrator's largest output at the ends of its integration
+phases (settled) and at any time (peak), its largest wrong-way kick within a phase, and v1 at the end
+(an analog figure that shows mismatch acting).
 """
 
 import os
@@ -16,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import density, waveform  # noqa: E402
+from measure import density, swing, waveform  # noqa: E402
 
 PERIOD = 500e-9
 HIGH = 249e-9
@@ -112,12 +113,22 @@ def main():
     v2 = waveform.column(table, "xmod.v2p") - waveform.column(table, "xmod.v2n")
     running = time >= rise
 
+    # integration phases after run rises: the first integrator's in clock-low, the second's in clock-high
+    rising_edges = PERIOD * np.arange(np.ceil(rise / PERIOD), np.floor(time[-1] / PERIOD) + 1)
+    falling_edges = rising_edges + HIGH + EDGE
+    phase2 = [(fall, fall + PERIOD - HIGH - EDGE) for fall in falling_edges if fall + PERIOD - HIGH - EDGE <= time[-1]]
+    phase1 = [(edge, edge + HIGH + EDGE) for edge in rising_edges if edge + HIGH + EDGE <= time[-1]]
+
     print(f"density_error = {waveform.fmt(density.density_error(bits, dc))}")
     print(f"ones = {int(bits.sum())}")
     print(f"clocks = {len(bits)}")
     print(f"run_rise_us = {waveform.fmt(rise * 1e6)}")
     print(f"v1_peak_v = {waveform.fmt(np.abs(v1[running]).max() / 2)}")
     print(f"v2_peak_v = {waveform.fmt(np.abs(v2[running]).max() / 2)}")
+    print(f"v1_settled_v = {waveform.fmt(swing.settled_peak(time, v1, [end for _, end in phase2]) / 2)}")
+    print(f"v2_settled_v = {waveform.fmt(swing.settled_peak(time, v2, [end for _, end in phase1]) / 2)}")
+    print(f"v1_kick_v = {waveform.fmt(swing.kick(time, v1, *zip(*phase2)) / 2)}")
+    print(f"v2_kick_v = {waveform.fmt(swing.kick(time, v2, *zip(*phase1)) / 2)}")
     print(f"v1_end_v = {waveform.fmt(v1[-1])}")
     print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
 

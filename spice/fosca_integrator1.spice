@@ -38,13 +38,6 @@ xron vdd vss outn vcm rst rstb fosca_sc_switch
 xrsp vdd vss sump vcm rst rstb fosca_sc_switch
 xrsn vdd vss sumn vcm rst rstb fosca_sc_switch
 
-* wire loads
-cw_sump sump vss 3f
-cw_sumn sumn vss 3f
-cw_botp botp vss 5f
-cw_botn botn vss 5f
-cw_outp outp vss 10f
-cw_outn outn vss 10f
 .ends fosca_integrator1_network
 
 .subckt fosca_integrator1 vdd vss inp inn refp refn vcm y yb outp outn p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb rst rstb full iref pd

@@ -25,8 +25,4 @@ xxfcn rcn cmfb vdd vss xfer xferb fosca_ota_tgate
 
 * reset holds the control node at the replica level
 xrst cmfb vrep vdd vss rst rstb fosca_ota_tgate
-
-cw_cmfb cmfb vss 5f
-cw_pre pre vss 5f
-cw_xfer xfer vss 5f
 .ends fosca_ota_cmfb
