@@ -1,6 +1,6 @@
 CONFIG := signoff/modulator.toml
 
-.PHONY: all setup test budget tt timing layout signoff ci clean
+.PHONY: all setup test budget tt timing layout crossed signoff ci clean
 
 all: test budget
 
@@ -29,6 +29,13 @@ LEAVES := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch
 layout:
 	mkdir -p build/layout
 	for cell in $(LEAVES); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; done
+
+# crossings of the supply, temperature and process ranges, outside CI
+CROSSINGS := ss_high_cold,ss_low_hot,ff_low_hot,ff_low_cold,ss_rc_low,ff_rc_high
+
+crossed:
+	signoff sim crossed/crossed.toml startup ota_ac range settle comparator phase_gen wake --corner $(CROSSINGS) --out build/crossed/blocks
+	DC_CLOCKS=64 signoff sim crossed/crossed.toml dc --corner $(CROSSINGS) --at dc=0,0.5 --out build/crossed/dc
 
 signoff:
 	signoff run $(CONFIG)

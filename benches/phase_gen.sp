@@ -14,7 +14,7 @@ vpds pds 0 pwl(0 {vdd} 320n {vdd} 321n 0 3720n 0 3721n {vdd} 3820n {vdd} 3821n 0
 rpd pds pd 1k
 
 xdut vdd 0 clk pd ready p1 p1b p1d p1db p2 p2b p2d p2db p1r p1rb full1 full2 cclk rst rstb run
-+ phase_gen
++ fosca_phase_gen
 
 * comparator with an input that alternates each clock
 vcm cm 0 0.9
