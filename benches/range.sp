@@ -2,7 +2,7 @@ linear output range of the integrators' ota at full bias
 .include ../spice/fosca_ota.spice
 * The ota runs open loop with its output common mode closed at DC by a bench sense through
 * 1 GOhm, and a differential input is swept. The post finds where the incremental gain falls
-* to half its value at the centre.
+* to half its value at the centre, and reads the gain at fixed output levels for the model.
 
 vdd vdd 0 {vdd}
 vvcm vcms 0 0.9
@@ -28,7 +28,7 @@ cload_n outn 0 0.3p
 .control
 set wr_singlescale
 set wr_vecnames
-dc vdiff -1m 1m 10u
+dc vdiff -1m 1m 5u
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 wrdata range.txt vout vocm

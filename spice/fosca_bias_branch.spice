@@ -20,41 +20,44 @@ xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 
 * folding source line, two source elements through a wide-swing diode
 xbpn vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbps bp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpw bp2 vss bp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbpc vbp vcasp bp2 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbps bp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbpw bp2 vss bp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpc vbp vcasp bp2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * tail line, its own diode so that the tail gates do not load iref
-xbns bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbnw bn2 vss bn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbnc vbn vcasp bn2 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xbns bn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbnw bn2 vss bn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnc vbn vcasp bn2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pmos cascode line, triode device under a diode, opened in power-down
+* pmos cascode line, triode device under a diode, opened in power-down. The triode drop is
+* the folding sources' drain-source voltage, 0.11 V at ss, -40 C to 0.18 V at ss, 85 C. A longer
+* device keeps more gain cold and costs output swing hot.
 xcpn vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcpx cp0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcpd vcasp vcasp cp1 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcpd vcasp vcasp cp1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
-* nmos cascode line, triode device under a diode, opened in power-down
-xcns cn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcnc vcasn vcasp cn1 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* nmos cascode line, triode device under a diode, opened in power-down; the drop puts the
+* sinks' drains at 0.18 to 0.24 V at ss
+xcns cn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcnc vcasn vcasp cn1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xcnd vcasn vcasn cn2 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcnt cn2 vcasn cn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcnt cn2 vcasn cn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcnx cn3 pdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * replica sink level, source elements into sink elements, two of each for a fast wake-up
-xrps rp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpw rp2 vss rp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrpc vrep vcasp rp2 vdd sky130_fd_pr__pfet_01v8 w=1.6 l=1 m=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xrps rp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrpw rp2 vss rp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrpc vrep vcasp rp2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xrnc vrep vcasn rk1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnw rk1 vdd rk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnk rk2 vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wake-up boost: after power-down the folding source line must fall from vdd across
-* about 1.4 pF. A mirror element compares the line's current with half of iref and,
+* the gates of every source element. A mirror element compares the line's current with half of iref and,
 * while it is short, lets a sink of about 16 uA pull the line down.
-xwm wd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwm wd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xwr wd iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwc wd pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwi vdd vss wd wb fosca_branch_inv
@@ -64,11 +67,11 @@ xwk wk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.5
 * The replica level also charges the cmfb capacitors while the ota is held in reset.
 * A second comparator adds about 6 uA into it until its sink element carries its share.
 xvm vd vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvr vd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvr vd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvc vd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvi vdd vss vd vdb fosca_branch_inv
 xvs vrep vdb vk vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvk vk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvk vk vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Power-down clamps. The cascode lines go to the rail that their own diodes pull away from,
 * so they recover fast on release; their legs are opened so that no current flows.
@@ -85,9 +88,4 @@ xifl vdd vss full fullb fosca_branch_inv
 xnen vdd vss fullb pd en fosca_branch_nor2
 xien vdd vss en enb fosca_branch_inv
 
-cw_vbn vbn vss 10f
-cw_vbp vbp vss 10f
-cw_vcasn vcasn vss 10f
-cw_vcasp vcasp vss 10f
-cw_vrep vrep vss 10f
 .ends fosca_bias_branch

@@ -67,4 +67,18 @@ xnet vdd vss inp inn refp refn vcm y yb outp outn sump sumn p1 p1b p1d p1db p2 p
 * amplifier and its bias; sump drives the noninverting input, so outp is the ota's outn
 xota vdd vss sump sumn outn outp cmfb vcm p1r p1rb p2 p2b rst rstb vbn vbp vcasn vcasp vrep en enb fosca_ota
 xbias vdd vss iref pd full vbn vbp vcasn vcasp vrep en enb fosca_bias_branch
+
+* wire loads between its ota and bias branch, estimates while it is not drawn
+cw_aoutp outn vss 10f
+cw_aoutn outp vss 10f
+cw_cmfb cmfb vss 5f
+cw_pre p1r vss 5f
+cw_xfer p2 vss 5f
+cw_vbn vbn vss 20f
+cw_vbp vbp vss 20f
+cw_vcasn vcasn vss 20f
+cw_vcasp vcasp vss 20f
+cw_vrep vrep vss 10f
+cw_en en vss 10f
+cw_enb enb vss 10f
 .ends fosca_integrator2

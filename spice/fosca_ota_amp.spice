@@ -15,19 +15,21 @@ xtsw1 tail vdd ta1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xtail9 ta9 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtsw9 tail en ta9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* folding sources, 2 uA units
-xsrcp1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssw1p fp vss sp1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrcp9 sp9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssw9p fp enb sp9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrcn1 sn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssw1n fn vss sn1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrcn9 sn9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xssw9n fn enb sn9 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* folding sources, 2 uA units of wide 1 um elements that saturate near 0.1 V even hot,
+* and drain switches of twice the unit width that drop about 5 mV
+xsrcp1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xssw1p fp vss sp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrcp9 sp9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xssw9p fp enb sp9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrcn1 sn1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xssw1n fn vss sn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsrcn9 sn9 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xssw9n fn enb sn9 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascodes, one device a side so that no unit switching lands on the cascode gate lines
-xcasp outp vcasp fp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcasn outn vcasp fn vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* cascodes, one device a side so that no unit switching lands on the cascode gate lines,
+* the pmos wide for a low saturation voltage at the top of the swing
+xcasp outp vcasp fp vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xcasn outn vcasp fn vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xcanp outp vcasn kp vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcann outn vcasn kn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -49,23 +51,11 @@ xksw9n kn en kn9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2
 * The nine units of a source release channel charge onto their gate line when they turn on.
 * Dummy elements whose source and drain swing the other way put most of it back.
 xkbn enb vbn enb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkbp en vbp en vdd sky130_fd_pr__pfet_01v8 w=2 l=2 m=9 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkbp en vbp en vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xkcm enb cmfb enb vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * MIM trims that cancel the cascode-source step coupled onto the cascode gate lines
 xkcp vcasp enb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
 xkcn vcasn en sky130_fd_pr__cap_mim_m3_1 w=1.35 l=1.35
 
-* wire loads
-cw_outp outp vss 10f
-cw_outn outn vss 10f
-cw_fp fp vss 5f
-cw_fn fn vss 5f
-cw_tail tail vss 5f
-cw_vbn vbn vss 10f
-cw_vbp vbp vss 10f
-cw_vcasn vcasn vss 10f
-cw_vcasp vcasp vss 10f
-cw_en en vss 10f
-cw_enb enb vss 10f
 .ends fosca_ota_amp

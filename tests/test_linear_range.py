@@ -47,3 +47,52 @@ def test_inverting_or_unlimited_or_short_sweeps_fail():
 def test_main_needs_its_table(tmp_path):
     with pytest.raises(BadTable):
         linear.main(tmp_path)
+
+
+def test_gain_at_level_is_known():
+    # the gain of S tanh(G vin / S) at an output vout is G (1 - (vout / S)^2)
+    vin, vout = tanh_amplifier(swing=1.0)
+    for level in linear.LEVELS:
+        expected = 1000.0 * (1 - (2 * level) ** 2)
+        assert linear.gain_at_level(vin, vout, level) == pytest.approx(expected, rel=0.01)
+
+
+def test_gain_at_level_takes_the_lower_side_in_both_orders():
+    vin = np.linspace(-3e-3, 3e-3, 601)
+    vout = np.where(vin > 0, 1.0 * np.tanh(1000 * vin / 1.0), 0.8 * np.tanh(1000 * vin / 0.8))
+    low_side = 1000.0 * (1 - (0.6 / 0.8) ** 2)
+    assert linear.gain_at_level(vin, vout, 0.3) == pytest.approx(low_side, rel=0.01)
+    assert linear.gain_at_level(vin, -vout[::-1], 0.3) == pytest.approx(low_side, rel=0.01)
+
+
+def test_gain_at_level_out_of_reach_or_inverted_fails():
+    vin, vout = tanh_amplifier(swing=0.6)
+    with pytest.raises(BadTable):
+        linear.gain_at_level(vin, vout, 0.35)
+    vin, vout = tanh_amplifier(swing=1.0)
+    with pytest.raises(BadTable):
+        linear.gain_at_level(vin, -vout, 0.1)
+
+
+def write_table(folder, vin, vout):
+    rows = "\n".join(f"{a:.9e} {b:.9e} 0.9" for a, b in zip(vin, vout))
+    (folder / "range.txt").write_text(f"v-sweep vout vocm\n{rows}\n")
+
+
+def test_main_prints_the_gain_curve(tmp_path, capsys):
+    vin, vout = tanh_amplifier(swing=1.0)
+    write_table(tmp_path, vin, vout)
+    linear.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["linear_range_v"]) == pytest.approx(0.5 / np.sqrt(2), rel=0.01)
+    assert float(printed["gain_centre_db"]) == pytest.approx(60.0, abs=0.05)
+    assert float(printed["gain_0v10_db"]) == pytest.approx(20 * np.log10(960.0), abs=0.05)
+    assert float(printed["gain_0v35_db"]) == pytest.approx(20 * np.log10(510.0), abs=0.1)
+    assert [name for name in printed if name.startswith("gain_0v")] == [
+        "gain_0v10_db", "gain_0v20_db", "gain_0v25_db", "gain_0v30_db", "gain_0v35_db"]
+
+
+def test_main_rejects_a_garbled_table(tmp_path):
+    (tmp_path / "range.txt").write_text("v-sweep vout vocm\n0 1 x\n1 2 0.9\n")
+    with pytest.raises(BadTable):
+        linear.main(tmp_path)
