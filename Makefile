@@ -28,7 +28,8 @@ LEAVES := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch
 
 layout:
 	mkdir -p build/layout
-	for cell in $(LEAVES); do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; done
+	for cell in $(LEAVES) fosca_integrator1; do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; done
+	$(or $(PYTHON_EXE),python3) layout/png.py
 
 # crossings of the supply, temperature and process ranges, outside CI
 CROSSINGS := ss_high_cold,ss_low_hot,ff_low_hot,ff_low_cold,ss_rc_low,ff_rc_high

@@ -44,6 +44,20 @@ Slow wake of the heavier gate lines
    series power-down switches removed. Minimum-length enable logic leaked 0.43 uA at ff, 85 C and
    was lengthened to L = 0.3 um.
 
+Linear range lost to the pmos stack when hot
+   At ss, 1.62 V, 85 C the range was 0.196 V a side. The pmos cascode left saturation first, on
+   the rising output (its gds rose 13 times by 0.25 V), because the triode device of the vcasp
+   line put the folding sources at 0.30 V drain-source hot (0.20 V cold), while the sources and
+   cascodes needed 0.18 and 0.15 V of saturation voltage. The sources are now 5/1 elements, the
+   cascodes 48/1 with their replicas scaled, the triode devices shorter and the drain switches
+   doubled, for at least 0.345 V at every corner.
+
+Gain of the cold corner traded for swing of the hot one
+   The triode drop that sets the sources' drain level rises about 1.6 times from -40 to 85 C,
+   faster than their saturation voltage (1.4 times). Sized for the hot swing, it leaves the
+   sources close to triode when cold, so the OTA's gain is 69.7 dB at ss, -40 C against 71 dB
+   hot. A line that follows the saturation voltage more closely would recover it.
+
 Bias core
 ---------
 
@@ -131,3 +145,79 @@ No reference step in the wake bench at the fast corner
    At ff, 1.98 V the only later decision equal to the first one fell exactly eight periods after
    it, and rounding in the edge times left it out of the search, so wake printed no figure. The
    search now starts half a period earlier.
+
+Layout
+------
+
+Metal3 next to a MIM bottom plate
+   The first CMFB layout dropped each top plate to metal2 through a metal3 island 0.3 um from the
+   bottom plates, and DRC failed on capm.2b_a (1.2 um from a bottom plate to other metal3), capm.11
+   (1.34 um from capm) and met3.6 (area of a 0.38 um island). The islands now sit 1.25 um from the
+   plates and are 0.7 um tall.
+
+
+Notches between vias on one metal2 track
+   A diode-connected device put the via of its gate and the via of its drain on the same 0.2 um
+   track 0.05 um apart, and DRC failed on met2.2. Tracks are now as wide as the via pads (0.37 um).
+
+Gate via stack beside the contact pad
+   A via pad 0.01 um above a wide gate pad and 0.015 um wider than its riser left a metal1 notch
+   (met1.2). The riser is now as wide as the via pad.
+
+MIM generator clamps small capacitors
+   sky130::sky130_fd_pr__cap_mim_m3_1 silently draws a 2 um square when asked for the OTA's trims
+   (1.63 um and 1.35 um), because its defaults set wmin and lmin to 2 um, and LVS would then see a
+   50% larger capacitor. The script passes wmin 1 lmin 1; both trims pass DRC and LVS at their sizes.
+
+Via4 on a MIM top plate
+   Magic refused a via4 painted over the unit's cap contact ("Can't overlap those layers", and
+   "MiM cap contact width" in the full rules), because both are contacts on the m4 plane. Each
+   top plate now steps out on m4 past the plate edge to a via4 beside the unit, and m5 carries
+   it to the column's m4 track.
+
+Bottom-plate strip of the MIM generator
+   The kit's generator draws a via3 strip and an m4 bar on the right of every unit (bottom plate)
+   even with bconnect 0. The top-plate m4 tracks of the next column came within 0.22 um of it
+   (met4.2). The tracks now sit 1.5 um apart and 0.6 um left of the channel centre.
+
+Unused gate contacts under the m1 area
+   The generated devices' second gate contacts (0.071 um^2) fail met1.6 when nothing is wired to
+   them. They are widened in m1 to 0.14 to 0.22 um^2.
+
+Separate n-wells in the DAC select
+   The three PMOS of a select at 2.4 um pitch each brought their own n-well, 0.29 um apart
+   (nwell.2a, hvi.5). One n-well now covers all three.
+
+Crossed pin jogs
+   Leaf pins were sorted by their right edge instead of their height, so the jogs crossed the
+   horizontal stubs and left thin m2 slivers and holes (met2.1, m2.7). They are sorted by height,
+   highest nearest the cell.
+
+Via centres off the 5 nm grid
+   A pin centre at 2.5 nm gave a via2 of 0.275 um, which the GDS writer reported. Via and stub
+   centres are snapped to the grid.
+
+Coupling between the summing nodes
+   With sump and sumn on adjacent bus tracks the extraction gave 60 fF between them, and 29 fF
+   from sump to outn. The bus now puts vcm between them, the channel tracks are 0.4 um wide away
+   from their vias, and the leaf jogs of the summing nodes and outputs have 2.1 um gaps. 20 fF
+   remain, 8 fF of them inside the amplifier.
+
+Unit enable coupled onto the tail gate line
+   The first extracted settle run at tt, 27 C gave 171 ns and a 208 mV dip of vbn at the bias
+   switch-on (120 ns and 40 mV on the schematic). vbn carries about 200 fF, and the bus added
+   12 fF from enb to it, because iref and vss, the tracks between them, stopped short of the
+   amplifier. vdd, vss and vcm now run the whole bus as shields, with the bias lines between
+   vdd and vss and the enables outside, and the bias jogs have wide gaps: 2 fF of the routing's
+   own remain, and 9.8 fF inside the amplifier. The rerun gave 156 to 162 ns and 111 to 118 mV
+   at tt over -40 to 85 C; the rest of the dip follows the amplifier's own enb to vbn coupling.
+
+Ideal wire loads fail LVS
+   signoff's LVS refuses any ideal element in the flattened schematic of a drawn cell, so the
+   cw_* estimates in fosca_ota_amp and fosca_bias_branch fail fosca_integrator1. They must leave
+   those subcircuits; the second integrator, which is not drawn, takes them at its own level.
+
+Leaf cell read while its script rewrote it
+   A build that ran while the bias branch's script was rewriting its files found no .mag and
+   left the marked place empty, and LVS then lacked 30 devices. The script now prints which
+   leaf cell it did not find, and the leaf scripts must run before it.
