@@ -221,3 +221,18 @@ Leaf cell read while its script rewrote it
    A build that ran while the bias branch's script was rewriting its files found no .mag and
    left the marked place empty, and LVS then lacked 30 devices. The script now prints which
    leaf cell it did not find, and the leaf scripts must run before it.
+
+Enables beside the gate lines in the leaf channels
+   The channel tracks were packed by left edge alone, so enb ran beside vbn along the tail row
+   and outp beside vcasn (9.6 and 9.8 fF in the amplifier). The tracks are now laid in groups
+   (gate lines next to the row, then each signal, then the enables and the rest) with a track of
+   the row's supply between groups, and enb to vbn fell to 1.05 fF inside the amplifier.
+
+One net in both outer slots of a channel
+   With the new order sp9 took the outermost slot of both rows of one channel, 0.55 um apart, and
+   the two via2 pads on its 0.3 um spine left m3 notches (met3.2). The spines are now as wide as
+   the pads (0.37 um).
+
+Enable jogs beside the gate-line jogs
+   The amplifier's enb and vbn pins came to lie next to each other, and their jogs ran 2.1 um
+   apart up to the bus (1.7 fF). A vss shield now runs up the middle of every widened jog gap.

@@ -9,38 +9,38 @@ file delete -force $cell.mag
 set devices {
     xref   n 2 2 1  iref iref vss
     xbpn   n 2 2 2  vbp iref vss
-    xbps   p 2 2 2  bp1 vbp vdd
-    xbpw   p 1 0.15 2  bp2 vss bp1
-    xbpc   p 1.6 1 2  vbp vcasp bp2
-    xbns   p 2 2 1  bn1 vbp vdd
-    xbnw   p 1 0.15 1  bn2 vss bn1
-    xbnc   p 1.6 1 1  vbn vcasp bn2
+    xbps   p 5 1 2  bp1 vbp vdd
+    xbpw   p 2 0.15 2  bp2 vss bp1
+    xbpc   p 4.8 1 2  vbp vcasp bp2
+    xbns   p 5 1 1  bn1 vbp vdd
+    xbnw   p 2 0.15 1  bn2 vss bn1
+    xbnc   p 4.8 1 1  vbn vcasp bn2
     xbnd   n 1 0.5 1  vbn vbn vss
     xcpn   n 2 2 1  vcasp iref vss
-    xcpt   p 0.42 4 1  cp1 vcasp cp0
+    xcpt   p 0.42 1.3 1  cp1 vcasp cp0
     xcpx   p 1 0.15 1  cp0 pd vdd
-    xcpd   p 1.6 1 1  vcasp vcasp cp1
-    xcns   p 2 2 1  cn1 vbp vdd
-    xcnc   p 1.6 1 1  vcasn vcasp cn1
+    xcpd   p 4.8 1 1  vcasp vcasp cp1
+    xcns   p 5 1 1  cn1 vbp vdd
+    xcnc   p 4.8 1 1  vcasn vcasp cn1
     xcnd   n 1 1 1  vcasn vcasn cn2
-    xcnt   n 0.42 6 1  cn2 vcasn cn3
+    xcnt   n 0.42 4.5 1  cn2 vcasn cn3
     xcnx   n 1 0.15 1  cn3 pdb vss
-    xrps   p 2 2 2  rp1 vbp vdd
-    xrpw   p 1 0.15 2  rp2 vss rp1
-    xrpc   p 1.6 1 2  vrep vcasp rp2
+    xrps   p 5 1 2  rp1 vbp vdd
+    xrpw   p 2 0.15 2  rp2 vss rp1
+    xrpc   p 4.8 1 2  vrep vcasp rp2
     xrnc   n 1 1 2  vrep vcasn rk1
     xrnw   n 1 0.15 2  rk1 vdd rk2
     xrnk   n 1 2 2  rk2 vrep vss
-    xwm    p 2 2 1  wd vbp vdd
+    xwm    p 5 1 1  wd vbp vdd
     xwr    n 1 2 1  wd iref vss
     xwc    p 1 0.15 1  wd pdb vdd
     xws    n 1 0.15 1  vbp wb wk
     xwk    n 2 0.5 4  wk iref vss
     xvm    n 1 2 1  vd vrep vss
-    xvr    p 2 4 1  vd vbp vdd
+    xvr    p 5 2 1  vd vbp vdd
     xvc    n 1 0.15 1  vd pd vss
     xvs    p 1 0.15 1  vrep vdb vk
-    xvk    p 2 2 6  vk vbp vdd
+    xvk    p 5 1 6  vk vbp vdd
     xpdir  n 1 0.15 1  iref pd vss
     xpdbn  n 1 0.15 1  vbn pd vss
     xpdcn  p 1 0.15 1  vcasn pdb vdd
@@ -67,6 +67,12 @@ set fingers {}
 set dummies {}
 
 set ports {vdd vss iref pd full vbn vbp vcasn vcasp vrep en enb}
+
+# Channel tracks are laid in groups: the gate lines next to the row, then each further
+# group, then the enables with every other net. A track of the row's supply lies between
+# two groups, because a few femtofarads from en or enb kick a gate line by tens of
+# millivolts at every switch-on.
+set groups {{vbn vbp vcasn vcasp vrep iref}}
 
 units microns
 drc off
@@ -264,14 +270,32 @@ foreach {inst side top bottom} $capacitors {
 }
 set right [expr {$x + 0.5}]
 
-# spines: metal3 verticals left of the rows for supplies and nets of several channels
-set spines {vdd vss}
+# spines: metal3 verticals left of the rows for supplies and nets of several channels, the
+# gate lines between the vss and vdd spines, and a vss shield between later groups
+proc class_of {net} {
+    set k 0
+    foreach group $::groups {
+        if {$net in $group} { return $k }
+        incr k
+    }
+    return $k
+}
+set rest [llength $groups]
 foreach key [lsort [array names stubs]] {
     lassign [split $key ,] row net
     lappend rows_of($net) $row
 }
+for {set k 0} {$k <= $rest} {incr k} { set spine_group($k) {} }
 foreach net [lsort [array names rows_of]] {
-    if {$net ni $spines && [llength $rows_of($net)] > 1} { lappend spines $net }
+    if {$net ni {vdd vss} && [llength $rows_of($net)] > 1} { lappend spine_group([class_of $net]) $net }
+}
+set spines [concat $spine_group($rest) vss $spine_group(0) vdd]
+set parted 0
+for {set k 1} {$k < $rest} {incr k} {
+    if {![llength $spine_group($k)]} { continue }
+    if {$parted} { lappend spines vss:$k }
+    lappend spines {*}$spine_group($k)
+    set parted 1
 }
 set spine_x0 1.0
 foreach net $spines {
@@ -293,25 +317,76 @@ foreach net $ports {
     lappend stubs($pin_row($net),$net) 0
 }
 
-# tracks, left edge first
+# tracks, left edge first within each group
 set pitch 0.55
-foreach row $row_names {
-    set spans {}
-    foreach key [array names stubs $row,*] {
-        set net [lindex [split $key ,] 1]
-        lappend spans [list $net [tcl::mathfunc::min {*}$stubs($key)] [tcl::mathfunc::max {*}$stubs($key)]]
-    }
+proc pack {spans first} {
+    global track
     set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
+    foreach span [lsort -real -index 2 $spans] {
+        lassign $span row net lo hi
         set slot -1
         for {set t 0} {$t < [llength $ends]} {incr t} {
             if {[lindex $ends $t] + 0.8 < $lo} { set slot $t; break }
         }
         if {$slot < 0} { set slot [llength $ends]; lappend ends $hi } else { lset ends $slot $hi }
-        set track($row,$net) [list $slot $lo $hi]
+        set track($row,$net) [list [expr {$first + $slot}] $lo $hi]
     }
-    set tracks($row) [llength $ends]
+    return [llength $ends]
+}
+foreach row $row_names {
+    set own_supply($row) [expr {[string index $row 0] eq "n" ? "vss" : "vdd"}]
+    for {set k 0} {$k <= $rest} {incr k} { set members($k) {} }
+    set reach 0
+    foreach key [array names stubs $row,*] {
+        set net [lindex [split $key ,] 1]
+        set lo [tcl::mathfunc::min {*}$stubs($key)]
+        set hi [tcl::mathfunc::max {*}$stubs($key)]
+        set reach [expr {max($reach, $hi)}]
+        lappend members([class_of $net]) [list $row $net $lo $hi]
+    }
+    set own $own_supply($row)
+    set others [lsearch -all -inline -not -index 1 $members($rest) $own]
+    set filled {}
+    for {set k 0} {$k < $rest} {incr k} {
+        if {[llength $members($k)]} { lappend filled $k }
+    }
+    if {[llength $others]} { lappend filled $rest }
+    set shields($row) {}
+    set slot 0
+    if {[llength $filled] < 2} {
+        set tracks($row) [pack [concat {*}[lmap k [array names members] { set members($k) }]] 0]
+        set outer($row) [lindex $filled 0]
+        continue
+    }
+
+    # the supply track itself is the first shield and spans the channel
+    set members($rest) $others
+    set track($row,$own) [list -1 $spine_x($own) $reach]
+    foreach class $filled {
+        if {$slot > 0} {
+            lappend shields($row) $slot
+            incr slot
+        }
+        incr slot [pack $members($class) $slot]
+    }
+    lset track($row,$own) 0 [lindex $shields($row) 0]
+    set shields($row) [lrange $shields($row) 1 end]
+    set shield_reach($row) $reach
+    set tracks($row) $slot
+    set outer($row) [lindex $filled end]
+}
+
+# the outer tracks of two rows face each other across the channel middle
+foreach {lower upper} $row_names {
+    if {$outer($lower) ne $outer($upper)} {
+        lappend shields($lower) $tracks($lower)
+        incr tracks($lower)
+        if {![info exists shield_reach($lower)]} {
+            set shield_reach($lower) [tcl::mathfunc::max {*}[lmap key [array names track $lower,*] {
+                lindex $track($key) 2
+            }]]
+        }
+    }
 }
 
 # vertical plan: rail, then pairs of rows facing each other across their channels
@@ -437,9 +512,26 @@ foreach key [array names track] {
     rect m2 [expr {max(0, $lo - 0.185)}] [expr {$y - 0.185}] [expr {$hi + 0.185}] [expr {$y + 0.185}]
 }
 
+# extra supply tracks that part the groups
+foreach row $row_names {
+    set net $own_supply($row)
+    foreach slot $shields($row) {
+        set y [track_y $row $slot]
+        rect m2 [expr {$spine_x($net) - 0.185}] [expr {$y - 0.185}] [expr {$shield_reach($row) + 0.185}] [expr {$y + 0.185}]
+        via2 $spine_x($net) $y
+    }
+}
+
 # spines, tied to every rail of a supply
 foreach net $spines {
     set sx $spine_x($net)
+    if {[string match vss:* $net]} {
+        foreach {supply bottom} $rails {
+            if {$supply eq "vss"} { via2 $sx [expr {$bottom + $rail / 2.0}] }
+        }
+        rect m3 [expr {$sx - 0.185}] 0 [expr {$sx + 0.185}] $top
+        continue
+    }
     set ys {}
     foreach row $row_names {
         if {[info exists track($row,$net)]} {
@@ -455,7 +547,7 @@ foreach net $spines {
             lappend ys $y
         }
     }
-    rect m3 [expr {$sx - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.15}] [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$sx - 0.185}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.185}] [tcl::mathfunc::max {*}$ys]
 }
 
 # supply rails

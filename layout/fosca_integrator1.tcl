@@ -284,9 +284,9 @@ foreach {name a b on onb} $switches {
 set strap_from 1.0
 
 # leaf pins leave sideways, the highest nearest the cell, then turn up to the bus; the
-# summing nodes, outputs and bias lines get wider gaps, because their jogs run beside
-# their neighbours all the way up to the bus, and a few femtofarads from en or enb kick a
-# gate line by tens of millivolts at every switch-on
+# summing nodes, outputs and bias lines get wider gaps with a vss shield in the middle,
+# because their jogs run beside their neighbours all the way up to the bus, and a few
+# femtofarads from en or enb kick a gate line by tens of millivolts at every switch-on
 set jog 0.7
 set quiet 1.4
 set sensitive {sump sumn outp outn vbn vbp vcasn vcasp vrep cmfb iref}
@@ -297,10 +297,14 @@ proc jog_offsets {pins} {
     foreach pin [lsort -real -decreasing -index 4 $pins] {
         set net [lindex $pin 1]
         set offset [expr {$offset + $::jog}]
+        set shield ""
         if {$net in $::sensitive || $previous in $::sensitive} {
             set offset [expr {$offset + $::quiet}]
+            if {$previous ne ""} {
+                set shield [expr {$offset - ($::jog + $::quiet) / 2.0}]
+            }
         }
-        lappend offsets [list $pin $offset]
+        lappend offsets [list $pin $offset $shield]
         set previous $net
     }
     return $offsets
@@ -348,10 +352,15 @@ foreach {cell rename} $leaves {
     set row_top [expr {max($row_top, $by2 + $dy)}]
     foreach side {left right} sign {-1 1} edge [list [expr {$bx1 + $dx}] [expr {$bx2 + $dx}]] {
         foreach item [set $side] {
-            lassign $item pin offset
+            lassign $item pin offset shield
             lassign $pin name net layer x1 y1 x2 y2
             set jx [expr {$edge + $sign * $offset}]
             set py [expr {($y1 + $y2) / 2.0 + $dy}]
+
+            # the shield starts above this pin's stub, which passes under it
+            if {$shield ne ""} {
+                stub vss [expr {$edge + $sign * $shield}] [expr {$py + 0.5}] below
+            }
             set inner [expr {$sign < 0 ? $x2 + $dx : $x1 + $dx}]
             switch $layer {
                 metal2 {

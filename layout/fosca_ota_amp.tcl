@@ -13,16 +13,16 @@ set devices {
     xtsw1  n 1 0.15 1  tail vdd ta1
     xtail9 n 1 0.5 18  ta9 vbn vss
     xtsw9  n 1 0.15 9  tail en ta9
-    xsrcp1 p 2 2 2  sp1 vbp vdd
-    xssw1p p 1 0.15 1  fp vss sp1
-    xsrcp9 p 2 2 18  sp9 vbp vdd
-    xssw9p p 1 0.15 9  fp enb sp9
-    xsrcn1 p 2 2 2  sn1 vbp vdd
-    xssw1n p 1 0.15 1  fn vss sn1
-    xsrcn9 p 2 2 18  sn9 vbp vdd
-    xssw9n p 1 0.15 9  fn enb sn9
-    xcasp  p 16 1 1  outp vcasp fp
-    xcasn  p 16 1 1  outn vcasp fn
+    xsrcp1 p 5 1 2  sp1 vbp vdd
+    xssw1p p 2 0.15 1  fp vss sp1
+    xsrcp9 p 5 1 18  sp9 vbp vdd
+    xssw9p p 2 0.15 9  fp enb sp9
+    xsrcn1 p 5 1 2  sn1 vbp vdd
+    xssw1n p 2 0.15 1  fn vss sn1
+    xsrcn9 p 5 1 18  sn9 vbp vdd
+    xssw9n p 2 0.15 9  fn enb sn9
+    xcasp  p 48 1 1  outp vcasp fp
+    xcasn  p 48 1 1  outn vcasp fn
     xcanp  n 10 1 1  outp vcasn kp
     xcann  n 10 1 1  outn vcasn kn
     xdcp   p 10 6 1  vdd vcasp vdd
@@ -36,7 +36,7 @@ set devices {
     xsnkn9 n 1 2 9  kn9 cmfb vss
     xksw9n n 1 0.15 9  kn en kn9
     xkbn   n 1 0.5 3  enb vbn enb
-    xkbp   p 2 2 9  en vbp en
+    xkbp   p 5 1 9  en vbp en
     xkcm   n 1 2 4  enb cmfb enb
 }
 set capacitors {
@@ -45,10 +45,16 @@ set capacitors {
 }
 
 # wide devices are drawn as equal fingers; the input pair has one dummy finger at each end
-set fingers {xinp 4 xinn 4 xcasp 4 xcasn 4 xcanp 2 xcann 2 xdcp 2 xdcn 2}
+set fingers {xinp 4 xinn 4 xcasp 8 xcasn 8 xcanp 2 xcann 2 xdcp 2 xdcn 2}
 set dummies {xdum xinp}
 
 set ports {vdd vss inp inn outp outn cmfb vbn vbp vcasn vcasp en enb}
+
+# Channel tracks are laid in groups: the gate lines next to the row, then each further
+# group, then the enables with every other net. A track of the row's supply lies between
+# two groups, because a few femtofarads from en or enb kick a gate line by tens of
+# millivolts at every switch-on.
+set groups {{vbn vbp vcasn vcasp cmfb} {inp fn} {inn fp} outp outn}
 
 units microns
 drc off
@@ -76,7 +82,7 @@ set rows [list \
     n2 down [concat xkbn [repeat xtail9 9] [repeat xtail1 2] [repeat xtail9 9] [repeat xkbn 2] \
         xtsw1 [repeat xtsw9 9]] \
     n3 up [concat [repeat xkcm 2] [centroid xsnkp9 xsnkn9 xsnkp1 xsnkn1] [repeat xkcm 2]] \
-    p1 down [concat [repeat xdcp 2] xcasp xcasn xcasn xcasp xcasp xcasn xcasn xcasp \
+    p1 down [concat [repeat xdcp 2] [concat {*}[lrepeat 4 {xcasp xcasn xcasn xcasp}]] \
         xssw1p [repeat xssw9p 9] xssw1n [repeat xssw9n 9]] \
     p2 up [concat [repeat xkbp 2] [centroid xsrcp9 xsrcn9 xsrcp1 xsrcn1] [repeat xkbp 2]] \
     p3 down [concat [repeat xkbp 2] [centroid xsrcn9 xsrcp9 xsrcn1 xsrcp1] [repeat xkbp 3]] \
@@ -262,14 +268,32 @@ foreach {inst side top bottom} $capacitors {
 }
 set right [expr {$x + 0.5}]
 
-# spines: metal3 verticals left of the rows for supplies and nets of several channels
-set spines {vdd vss}
+# spines: metal3 verticals left of the rows for supplies and nets of several channels, the
+# gate lines between the vss and vdd spines, and a vss shield between later groups
+proc class_of {net} {
+    set k 0
+    foreach group $::groups {
+        if {$net in $group} { return $k }
+        incr k
+    }
+    return $k
+}
+set rest [llength $groups]
 foreach key [lsort [array names stubs]] {
     lassign [split $key ,] row net
     lappend rows_of($net) $row
 }
+for {set k 0} {$k <= $rest} {incr k} { set spine_group($k) {} }
 foreach net [lsort [array names rows_of]] {
-    if {$net ni $spines && [llength $rows_of($net)] > 1} { lappend spines $net }
+    if {$net ni {vdd vss} && [llength $rows_of($net)] > 1} { lappend spine_group([class_of $net]) $net }
+}
+set spines [concat $spine_group($rest) vss $spine_group(0) vdd]
+set parted 0
+for {set k 1} {$k < $rest} {incr k} {
+    if {![llength $spine_group($k)]} { continue }
+    if {$parted} { lappend spines vss:$k }
+    lappend spines {*}$spine_group($k)
+    set parted 1
 }
 set spine_x0 1.0
 foreach net $spines {
@@ -291,25 +315,76 @@ foreach net $ports {
     lappend stubs($pin_row($net),$net) 0
 }
 
-# tracks, left edge first
+# tracks, left edge first within each group
 set pitch 0.55
-foreach row $row_names {
-    set spans {}
-    foreach key [array names stubs $row,*] {
-        set net [lindex [split $key ,] 1]
-        lappend spans [list $net [tcl::mathfunc::min {*}$stubs($key)] [tcl::mathfunc::max {*}$stubs($key)]]
-    }
+proc pack {spans first} {
+    global track
     set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
+    foreach span [lsort -real -index 2 $spans] {
+        lassign $span row net lo hi
         set slot -1
         for {set t 0} {$t < [llength $ends]} {incr t} {
             if {[lindex $ends $t] + 0.8 < $lo} { set slot $t; break }
         }
         if {$slot < 0} { set slot [llength $ends]; lappend ends $hi } else { lset ends $slot $hi }
-        set track($row,$net) [list $slot $lo $hi]
+        set track($row,$net) [list [expr {$first + $slot}] $lo $hi]
     }
-    set tracks($row) [llength $ends]
+    return [llength $ends]
+}
+foreach row $row_names {
+    set own_supply($row) [expr {[string index $row 0] eq "n" ? "vss" : "vdd"}]
+    for {set k 0} {$k <= $rest} {incr k} { set members($k) {} }
+    set reach 0
+    foreach key [array names stubs $row,*] {
+        set net [lindex [split $key ,] 1]
+        set lo [tcl::mathfunc::min {*}$stubs($key)]
+        set hi [tcl::mathfunc::max {*}$stubs($key)]
+        set reach [expr {max($reach, $hi)}]
+        lappend members([class_of $net]) [list $row $net $lo $hi]
+    }
+    set own $own_supply($row)
+    set others [lsearch -all -inline -not -index 1 $members($rest) $own]
+    set filled {}
+    for {set k 0} {$k < $rest} {incr k} {
+        if {[llength $members($k)]} { lappend filled $k }
+    }
+    if {[llength $others]} { lappend filled $rest }
+    set shields($row) {}
+    set slot 0
+    if {[llength $filled] < 2} {
+        set tracks($row) [pack [concat {*}[lmap k [array names members] { set members($k) }]] 0]
+        set outer($row) [lindex $filled 0]
+        continue
+    }
+
+    # the supply track itself is the first shield and spans the channel
+    set members($rest) $others
+    set track($row,$own) [list -1 $spine_x($own) $reach]
+    foreach class $filled {
+        if {$slot > 0} {
+            lappend shields($row) $slot
+            incr slot
+        }
+        incr slot [pack $members($class) $slot]
+    }
+    lset track($row,$own) 0 [lindex $shields($row) 0]
+    set shields($row) [lrange $shields($row) 1 end]
+    set shield_reach($row) $reach
+    set tracks($row) $slot
+    set outer($row) [lindex $filled end]
+}
+
+# the outer tracks of two rows face each other across the channel middle
+foreach {lower upper} $row_names {
+    if {$outer($lower) ne $outer($upper)} {
+        lappend shields($lower) $tracks($lower)
+        incr tracks($lower)
+        if {![info exists shield_reach($lower)]} {
+            set shield_reach($lower) [tcl::mathfunc::max {*}[lmap key [array names track $lower,*] {
+                lindex $track($key) 2
+            }]]
+        }
+    }
 }
 
 # vertical plan: rail, then pairs of rows facing each other across their channels
@@ -435,9 +510,26 @@ foreach key [array names track] {
     rect m2 [expr {max(0, $lo - 0.185)}] [expr {$y - 0.185}] [expr {$hi + 0.185}] [expr {$y + 0.185}]
 }
 
+# extra supply tracks that part the groups
+foreach row $row_names {
+    set net $own_supply($row)
+    foreach slot $shields($row) {
+        set y [track_y $row $slot]
+        rect m2 [expr {$spine_x($net) - 0.185}] [expr {$y - 0.185}] [expr {$shield_reach($row) + 0.185}] [expr {$y + 0.185}]
+        via2 $spine_x($net) $y
+    }
+}
+
 # spines, tied to every rail of a supply
 foreach net $spines {
     set sx $spine_x($net)
+    if {[string match vss:* $net]} {
+        foreach {supply bottom} $rails {
+            if {$supply eq "vss"} { via2 $sx [expr {$bottom + $rail / 2.0}] }
+        }
+        rect m3 [expr {$sx - 0.185}] 0 [expr {$sx + 0.185}] $top
+        continue
+    }
     set ys {}
     foreach row $row_names {
         if {[info exists track($row,$net)]} {
@@ -453,7 +545,7 @@ foreach net $spines {
             lappend ys $y
         }
     }
-    rect m3 [expr {$sx - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.15}] [tcl::mathfunc::max {*}$ys]
+    rect m3 [expr {$sx - 0.185}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.185}] [tcl::mathfunc::max {*}$ys]
 }
 
 # supply rails
