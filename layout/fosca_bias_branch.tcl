@@ -17,7 +17,7 @@ set devices {
     xbnc   p 4.8 1 1  vbn vcasp bn2
     xbnd   n 1 0.5 1  vbn vbn vss
     xcpn   n 2 2 1  vcasp iref vss
-    xcpt   p 0.42 1.3 1  cp1 vcasp cp0
+    xcpt   p 0.55 1.5 1  cp1 vcasp cp0
     xcpx   p 1 0.15 1  cp0 pd vdd
     xcpd   p 4.8 1 1  vcasp vcasp cp1
     xcns   p 5 1 1  cn1 vbp vdd
@@ -30,13 +30,13 @@ set devices {
     xrpc   p 4.8 1 2  vrep vcasp rp2
     xrnc   n 1 1 2  vrep vcasn rk1
     xrnw   n 1 0.15 2  rk1 vdd rk2
-    xrnk   n 1 2 2  rk2 vrep vss
+    xrnk   n 4 1 2  rk2 vrep vss
     xwm    p 5 1 1  wd vbp vdd
     xwr    n 1 2 1  wd iref vss
     xwc    p 1 0.15 1  wd pdb vdd
     xws    n 1 0.15 1  vbp wb wk
     xwk    n 2 0.5 4  wk iref vss
-    xvm    n 1 2 1  vd vrep vss
+    xvm    n 4 1 1  vd vrep vss
     xvr    p 5 2 1  vd vbp vdd
     xvc    n 1 0.15 1  vd pd vss
     xvs    p 1 0.15 1  vrep vdb vk

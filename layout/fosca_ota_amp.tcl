@@ -27,17 +27,17 @@ set devices {
     xcann  n 10 1 1  outn vcasn kn
     xdcp   p 10 6 1  vdd vcasp vdd
     xdcn   n 10 6 1  vss vcasn vss
-    xsnkp1 n 1 2 1  kp1 cmfb vss
+    xsnkp1 n 4 1 1  kp1 cmfb vss
     xksw1p n 1 0.15 1  kp vdd kp1
-    xsnkp9 n 1 2 9  kp9 cmfb vss
+    xsnkp9 n 4 1 9  kp9 cmfb vss
     xksw9p n 1 0.15 9  kp en kp9
-    xsnkn1 n 1 2 1  kn1 cmfb vss
+    xsnkn1 n 4 1 1  kn1 cmfb vss
     xksw1n n 1 0.15 1  kn vdd kn1
-    xsnkn9 n 1 2 9  kn9 cmfb vss
+    xsnkn9 n 4 1 9  kn9 cmfb vss
     xksw9n n 1 0.15 9  kn en kn9
     xkbn   n 1 0.5 3  enb vbn enb
     xkbp   p 5 1 9  en vbp en
-    xkcm   n 1 2 4  enb cmfb enb
+    xkcm   n 4 1 4  enb cmfb enb
 }
 set capacitors {
     xkcp 1.63 vcasp enb

@@ -31,10 +31,11 @@ xbnc vbn vcasp bn2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10
 xbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascode line, triode device under a diode, opened in power-down. The triode drop is
-* the folding sources' drain-source voltage, 0.11 V at ss, -40 C to 0.18 V at ss, 85 C. A longer
-* device keeps more gain cold and costs output swing hot.
+* the folding sources' drain-source voltage, 0.12 V at ss, -40 C to 0.17 V at ss, 85 C in the
+* first integrator. This size rises 1.4 times over temperature, closer to the sources' saturation
+* voltage than the 1.55 times of 0.42/1.3, and keeps its drop at ff, 85 C below that at ss.
 xcpn vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xcpx cp0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpd vcasp vcasp cp1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
@@ -52,7 +53,7 @@ xrpw rp2 vss rp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m=2 ad=0.58 as=0.58 pd=4
 xrpc vrep vcasp rp2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 m=2 ad=1.392 as=1.392 pd=10.18 ps=10.18
 xrnc vrep vcasn rk1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrnw rk1 vdd rk2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrnk rk2 vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrnk rk2 vrep vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Wake-up boost: after power-down the folding source line must fall from vdd across
 * the gates of every source element. A mirror element compares the line's current with half of iref and,
@@ -66,7 +67,7 @@ xwk wk iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4 ad=0.58 as=0.58 pd=4.5
 
 * The replica level also charges the cmfb capacitors while the ota is held in reset.
 * A second comparator adds about 6 uA into it until its sink element carries its share.
-xvm vd vrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvm vd vrep vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xvr vd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xvc vd pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvi vdd vss vd vdb fosca_branch_inv

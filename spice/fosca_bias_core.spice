@@ -14,7 +14,7 @@ xr vr vss vss sky130_fd_pr__res_high_po w=0.35 l=78
 * lvt pmos mirror and outputs, short so that the gate line stays light
 xp1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp3 ibias1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp3 ibias1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a quarter more for the first ota's settling
 xp4 ibias2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up pull-up, 0.06 to 0.17 ua while the core runs

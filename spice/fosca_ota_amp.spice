@@ -38,21 +38,23 @@ xcann outn vcasn kn vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 xdcp vdd vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdcn vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* sinks set by the cmfb, 1 uA units
-xsnkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sinks set by the cmfb, 1 uA units. The elements are wide so that the cmfb node sits near
+* 0.65 V at ss, -40 C; at 0.75 V the refresh switches of the cmfb network reach 236 kOhm and
+* their capacitors added a 22 ns tail to the settling.
+xsnkp1 kp1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xksw1p kp vdd kp1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnkp9 kp9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkp9 kp9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xksw9p kp en kp9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkn1 kn1 cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xksw1n kn vdd kn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsnkn9 kn9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnkn9 kn9 cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=9 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xksw9n kn en kn9 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The nine units of a source release channel charge onto their gate line when they turn on.
 * Dummy elements whose source and drain swing the other way put most of it back.
 xkbn enb vbn enb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkbp en vbp en vdd sky130_fd_pr__pfet_01v8 w=5 l=1 m=9 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xkcm enb cmfb enb vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkcm enb cmfb enb vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MIM trims that cancel the cascode-source step coupled onto the cascode gate lines
 xkcp vcasp enb sky130_fd_pr__cap_mim_m3_1 w=1.63 l=1.63
