@@ -76,11 +76,12 @@ def main(path):
             k = f"{c}{mode}"
             tags.append((k, c, mode))
             out += dut(k, c, mode) + [""]
-    # one bias core feeds the branches of two configurations
-    out.append("* bias cores, each feeding two configurations")
-    for index in range(0, len(tags), 2):
-        first, second = tags[index][0], tags[index + 1][0]
-        out.append(f"xcore_{first} vdd 0 0 iref_{first} iref_{second} fosca_bias_core")
+    # each core feeds one configuration of each ota from that ota's own output, since they differ
+    out.append("* bias cores, each feeding one configuration of either ota")
+    for mode in ("d", "c"):
+        for state in ("int", "hold"):
+            first, second = f"{state}1{mode}", f"{state}2{mode}"
+            out.append(f"xcore_{first} vdd 0 0 iref_{first} iref_{second} fosca_bias_core")
     out.append("")
     # control
     out.append(".control")

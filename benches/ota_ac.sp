@@ -195,11 +195,11 @@ rdcn_hold2c sn_hold2c lp_hold2c 1g
 xn2_hold2c vdd 0 cm_hold2c cm_hold2c rp_hold2c rn_hold2c cm_hold2c vdd 0 ln_hold2c lp_hold2c sp_hold2c sn_hold2c 0 vdd 0 vdd vdd 0 vdd 0 0 vdd fosca_integrator2_network
 xq_hold2c vdd 0 ln_hold2c lp_hold2c 0 vdd qy_hold2c qyb_hold2c qr_hold2c fosca_comparator
 
-* bias cores, each feeding two configurations
-xcore_int1d vdd 0 0 iref_int1d iref_hold1d fosca_bias_core
-xcore_int2d vdd 0 0 iref_int2d iref_hold2d fosca_bias_core
-xcore_int1c vdd 0 0 iref_int1c iref_hold1c fosca_bias_core
-xcore_int2c vdd 0 0 iref_int2c iref_hold2c fosca_bias_core
+* bias cores, each feeding one configuration of either ota
+xcore_int1d vdd 0 0 iref_int1d iref_int2d fosca_bias_core
+xcore_hold1d vdd 0 0 iref_hold1d iref_hold2d fosca_bias_core
+xcore_int1c vdd 0 0 iref_int1c iref_int2c fosca_bias_core
+xcore_hold1c vdd 0 0 iref_hold1c iref_hold2c fosca_bias_core
 
 .control
 * operating point, then the voltage and the current run of the probe
