@@ -2,11 +2,12 @@
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DC set.
 Prints density_error, the ones count, each integrator's largest output at the ends of its integration
-phases (settled) and at any time (peak), its largest wrong-way kick within a phase, and v1 at the end
-(an analog figure that shows mismatch acting).
+phases (settled) and at any time (peak), its largest wrong-way kick within a phase, v1 at the end
+(an analog figure that shows mismatch acting), and the run's transient iterations and CPU minutes.
 """
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -27,6 +28,9 @@ CLOCKS = int(os.environ.get("DC_CLOCKS", "256"))
 SAMPLE_DELAY = 200e-9
 HALF_REFERENCE = 0.45
 VCM = 0.9
+
+# breakpoints after the falling clock edge: from, to and spacing (ns)
+TICKS = ((3.5, 7.0, 0.25), (8.0, 30.0, 2.0))
 
 DECK = """\
 * dc test of the modulator
@@ -60,8 +64,10 @@ xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
 cy y 0 50f
 crun run 0 50f
 
-* Breakpoints every 1 ns from the comparator's clock to past p2d, repeated each period.
-* Longer Gear steps there let Newton land the regenerated latch in its other state.
+* Breakpoints each period, every 0.25 ns through the comparator's decision (steps of 0.1 ns at
+* most) and every 2 ns from there to past p2d. Gear steps much longer than the latch's time
+* constant reverse or stall its regeneration, and a long step across p2 or p2d let Newton flip
+* the decided latch.
 vtick tick 0 pwl(0 0 {ticks} {period} 0) r=0
 rtick tick 0 1k
 
@@ -74,6 +80,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata dc.txt v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
+rusage traniter
 quit
 .endc
 .end
@@ -86,13 +93,14 @@ def main():
     dc = float(os.environ["SIGNOFF_DC"])
     run_latest = RELEASE + 2 * PERIOD
     stop = run_latest + (CLOCKS + 1) * PERIOD
-    # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 for run
-    # time, with the forced time points above guarding the decision.
-    ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.4g} 0" for offset in range(2, 31))
+    # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 and
+    # reltol 2e-3 for run time, with the breakpoints above guarding the decision.
+    offsets = [first + spacing * index for first, last, spacing in TICKS for index in range(round((last - first) / spacing) + 1)]
+    ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.5g} 0" for offset in offsets)
     deck = DECK.format(ticks=ticks,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
         inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
-        release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 klu",
+        release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=2e-3 klu",
     )
     (folder / "dc.sp").write_text(deck)
     (folder / "dc.txt").unlink(missing_ok=True)
@@ -102,6 +110,10 @@ def main():
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
     if done.returncode != 0 or failed:
         sys.exit(f"ngspice failed (exit {done.returncode}): {failed[:2]}")
+    # the run's cost in Newton iterations, which unlike CPU time does not move with the machine's load
+    iterations = re.findall(r"Transient iterations = (\d+)", text)
+    if not iterations:
+        sys.exit("ngspice printed no transient iteration count")
 
     table = waveform.read(folder / "dc.txt")
     time = table["time"]
@@ -130,6 +142,7 @@ def main():
     print(f"v1_kick_v = {waveform.fmt(swing.kick(time, v1, *zip(*phase2)) / 2)}")
     print(f"v2_kick_v = {waveform.fmt(swing.kick(time, v2, *zip(*phase1)) / 2)}")
     print(f"v1_end_v = {waveform.fmt(v1[-1])}")
+    print(f"iterations = {iterations[-1]}")
     print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
 
 

@@ -40,7 +40,7 @@ crun run 0 50f
 
 .options reltol=1e-4 method=gear klu
 .save v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
-.tran 0.1n 7.5u 0 2n
+.tran 0.1n 7.3u 0 2n
 
 .control
 set wr_singlescale

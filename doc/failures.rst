@@ -139,7 +139,40 @@ A long time step flipped the regenerated latch
    time-step control passed because the latch nodes hold only a few fC. The dc bench now forces a
    time point every 1 ns from 2 to 30 ns after the falling clock edge, through p2d's rise. A run of the
    same length then gave no wrong decision in 38, and took 24% less CPU time than the earlier
-   forced points, which were pulses with 20 ps edges.
+   forced points, which were pulses with 20 ps edges. Those points were later found too coarse at
+   the fast corner and in mismatch samples (the notes below).
+
+Large Gear steps hold the StrongARM at its balanced point
+   With trtol = 20 and no forced time points at ss, 1.62 V, -40 C, single steps of 0.7 to
+   0.8 ns spanned the rise of the comparator's clock, and Newton landed both latch nodes at
+   0.85 V, where Gear's damping held them for the whole phase (8 of 11 wrong decisions, on
+   inputs of 6 to 11 mV). Short steps through the decision are needed.
+
+Steps of 0.2 to 0.45 ns reverse the comparator's decision
+   Gear with steps much longer than the latch's time constant turns its growing mode into a
+   decaying one of alternating sign, so the imbalance reverses between steps. At ff, 1.98 V, 85 C
+   breakpoints every 2 ns gave 6 wrong decisions in 65 (8 to 24 mV). Every 0.5 ns (steps up to
+   0.22 ns) passed slow and fast at +-0.5 and tt, but a tt mismatch sample reversed on a 0.22 ns
+   step (-7.7 mV) and another gave four decisions that no threshold explains. The dc bench now
+   forces breakpoints every 0.25 ns from 3.5 to 7 ns after the falling clock edge (0.1 ns at most).
+
+A step across p2's rise flipped a decided comparator
+   Steps of 5 to 7 ns that spanned p2's rise, with the latch long decided, ended with the
+   StrongARM at its balanced point or in its other state and the SR latch flipped with it (two
+   decisions on 96 and 371 mV). Time-step control does not see it, because each latch node holds
+   less charge than chgtol. Breakpoints every 2 ns through p2 and p2d prevent it. A chgtol of 1e-16
+   did not: it doubled the iterations and still gave three wrong decisions.
+
+Step control by a sine on a bench capacitor does not hold the step
+   Two 1 pF capacitors driven with a windowed sine and cosine were to hold the step near a fifth of
+   the sine's period without the breakpoints' cut. With a 1 ns sine the steps stayed at 0.45 to
+   0.58 ns, and a decision at the fast corner came out wrong. Breakpoints are used instead.
+
+The wake reference moves with the tolerance
+   Loosening reltol to 1e-3 between the first integration and the reference search changed the
+   loop's decisions, and the four periods searched (5 to 7 us) held no decision 1, so wake printed
+   no figure at tt. Even at 1e-4 the decisions at tt left four periods without a 1 (4.25 to 5.25 us),
+   so a four-period search is marginal. The wake bench keeps reltol 1e-4 throughout.
 
 No reference step in the wake bench at the fast corner
    At ff, 1.98 V the only later decision equal to the first one fell exactly eight periods after
