@@ -33,7 +33,7 @@ named and the finding stays open until it lands.
        fit in 1.62 V, and a 1 um standard PMOS switch passes 1.3 MOhm at 0.9 V.
      - fatal
      - pfet_01v8_lvt in the bias core, the comparator latch and every mid-rail transmission gate
-     - startup and settle at the slow corner, -40 C
+     - startup and settle at the slow corner, -40 C, settle on the extracted integrator
    * - 4
      - After a sleep the CMFB capacitors hold 0 V or have leaked to a rail, so the first integration
        starts with the output common mode 0.1 to 0.29 V low.
@@ -55,7 +55,8 @@ named and the finding stays open until it lands.
        for Tian's probe.
      - serious
      - the layout script draws the OTA as a cell of its own, probed at its ports
-     - the drawn first integrator and OTA (not built yet, listed in ``signoff/pending``)
+     - ota_ac in ``signoff run signoff/modulator.toml`` probes the extracted fosca_ota_amp and
+       fosca_ota_cmfb, drawn as cells of their own inside the first integrator
    * - 7
      - Holding the CMFB node at a transient's value through 1 TOhm sets gain and margins at a wrong
        operating point, since 0.1 mV there moves the output common mode by 0.12 to 0.19 V.
@@ -88,12 +89,14 @@ named and the finding stays open until it lands.
        be high at once.
      - minor
      - budget updated; p2d waits for the latch's ready; DAC selects formed from the delayed phase
-     - settle at every corner; phase_gen bench prints the ready-to-p2d order
+     - settle on the extracted first integrator at every corner, -40, 27 and 85 C, in both
+       configurations; phase_gen bench prints the ready-to-p2d order
    * - 12
      - A phase-generator fault cannot fail settle if the settle bench holds no phase generator.
      - minor
      - the settle bench holds the phase generator and the bias core
-     - the settle bench itself; the planted faults come later
+     - the settle bench itself; the planted fault that swaps the first OTA's full-bias phase in the
+       phase generator fails the row settle_tt
    * - 13
      - Worst over eight sine phases, v2 reaches 0.34 to 0.37 V a side at -3 dBFS, and peak SNDR falls to
        78.6 dB if v1 clips at 0.24 V.
@@ -105,12 +108,13 @@ named and the finding stays open until it lands.
      - A 2 uA branch cannot move the current-source gate lines in 15 ns.
      - serious
      - current sources of ten units, nine switched in series, so the gate lines stay put
-     - settle prints switch_on_ns and bias_kick_mv, with the bias lines probed
+     - settle prints switch_on_ns and bias_kick_mv on the extracted integrator, with the bias lines
+       probed; the layout keeps the enables off the gate lines
    * - 15
      - A settle bench that steps from vcm with the smaller step measures an easier case.
      - minor
      - at least ten clocked periods first, the +0.169 V step, a non-zero start
-     - the settle bench: sixteen periods, then the +0.169 V step from -0.112 V a side
+     - the settle bench: ten periods, then the +0.169 V step from -0.112 V a side
    * - 16
      - The comparator's threshold shifts by 2.7 to 4.6 mV with the stored bit.
      - minor
@@ -120,4 +124,57 @@ named and the finding stays open until it lands.
      - A transmission gate's resistance peaks at 0.74 to 0.82 V, not at 0.9 V.
      - minor
      - gates sized at 0.78 V
-     - settle at the slow corner, -40 C
+     - settle on the extracted integrator at the slow corner, -40 C
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and its waveforms were looked at. Each finding below was
+repaired in the work that closed the corners and drew the core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - At ss, 1.62 V, 85 C the OTA's linear range was 0.196 V a side (0.25 V at 27 C, 0.32 V at
+       -40 C) and its gain 54 dB at 0.28 V, while the loop drives v1 to 0.277 V and v2 to 0.325 V a
+       side at the swept peak.
+     - serious
+     - the PMOS cascode left saturation first on the rising side, because the vcasp line's triode
+       drop rose with temperature faster than the sources' saturation voltage. Folding sources of
+       5/1, cascodes of 48/1 with their replicas scaled, and a shorter triode device give at least
+       0.33 V at every corner, temperature and crossing
+     - the range bench and its row linear_range (at least 0.33 V) at every corner, -40, 27 and 85 C;
+       ``make crossed`` at ss, 1.62 V, 85 C and ff, 1.62 V, -40 and 85 C
+   * - 19
+     - v1_peak_v read the wrong-way kick at each DAC edge rather than the loop's state, so 0.47 V in a
+       mismatch sample said nothing about clipping.
+     - minor
+     - the dc bench prints each integrator's output at the end of its integration phases
+       (v1_settled_v, v2_settled_v) and the kick apart (v1_kick_v, v2_kick_v)
+     - every dc run of ``signoff run signoff/modulator.toml``, tested by ``tests/test_swing.py``
+   * - 20
+     - The ota_ac bench copied the integrators' loads with MIM sizes of its own.
+     - minor
+     - the bench loads each OTA with the integrators' own switch and capacitor networks
+       (fosca_integrator1_network and fosca_integrator2_network) and the comparator
+     - ota_ac at every corner, -40, 27 and 85 C
+   * - 21
+     - Subcircuits named inv, nand2, nor2, tgate and ota clash in an SoC's netlist and GDS.
+     - minor
+     - every subcircuit and cell carries the prefix fosca\_
+     - LVS of the drawn cells in ``signoff run signoff/integrator1.toml``
+   * - 22
+     - CI took about 470 CPU minutes, over what a two-core machine gives inside CI's 120 minutes.
+     - serious
+     - settle warms up for ten periods at a loose tolerance and tightens it for the measured step;
+       the dc bench's breakpoints were made finer where the comparator decides, because coarser
+       ones gave wrong decisions at the fast corner and in mismatch samples. The budget is not met
+       yet and stands in ``signoff/pending``
+     - ``.ci/run`` prints its CPU minutes beside its wall time
