@@ -15,11 +15,11 @@ budget:
 	python3 -m model.budget
 
 # the whole modulator at the typical corner, the three dc tests
-tt:
+tt: layout
 	signoff sim $(CONFIG) dc --corner tt --samples 0
 
 # cost of a 10-clock dc run at the slow corner
-timing:
+timing: layout
 	DC_CLOCKS=10 signoff sim $(CONFIG) dc --corner slow --at dc=0 --samples 0
 
 # drawn cells, into build/layout
@@ -38,7 +38,7 @@ crossed:
 	signoff sim crossed/crossed.toml startup ota_ac range settle comparator phase_gen wake --corner $(CROSSINGS) --out build/crossed/blocks
 	DC_CLOCKS=64 signoff sim crossed/crossed.toml dc --corner $(CROSSINGS) --at dc=0,0.5 --out build/crossed/dc
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 ci:
