@@ -55,20 +55,16 @@ cv2p v2p 0 30f
 cv2n v2n 0 30f
 crun run 0 50f
 
-* The warm-up runs at reltol = 1e-3, and the tolerance tightens to 1e-5 at the rising edge
-* before the measured step, because the 0.1% band is 0.34 mV differential.
-.options reltol=1e-3 method=gear klu
+* reltol = 1e-5 throughout, because the 0.1% band is 0.34 mV differential and a looser warm-up
+* let the comparator take wrong decisions, which left v1 off its periodic state
+.options reltol=1e-5 method=gear klu
 .save v(clk) v(v1p) v(v1n) i(vdda) v(xint1.vbn) v(xint1.vbp) v(xint1.vcasn) v(xint1.vcasp) v(xint1.cmfb)
 .tran 0.1n 7.02u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
-stop when time > 6u
 run
-delete all
-option reltol=1e-5
-resume
 wrdata settle.txt v(clk) v(v1p) v(v1n) i(vdda) v(xint1.vbn) v(xint1.vbp) v(xint1.vcasn) v(xint1.vcasp) v(xint1.cmfb)
 .endc
 .end

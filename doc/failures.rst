@@ -269,3 +269,17 @@ One net in both outer slots of a channel
 Enable jogs beside the gate-line jogs
    The amplifier's enb and vbn pins came to lie next to each other, and their jogs ran 2.1 um
    apart up to the bus (1.7 fF). A vss shield now runs up the middle of every widened jog gap.
+
+Test benches
+------------
+
+Loose warm-up tolerance in the settle bench
+   With the ten warm-up periods at reltol = 1e-3 and 1e-5 only from the period before the
+   measured step, the comparator took wrong decisions at ff, 1.98 V, 85 C, v1 walked away from its
+   periodic state (0.17 to 0.88 V a side), and the measured step was 0.22 V at 384 ns. The bench
+   runs at reltol = 1e-5 throughout, which gave 116.5 ns with the 0.335 V step.
+
+Bench circuits listed as cells of the drawn block's configuration
+   Listing the phase generator, bias core and comparator with no layout in the configuration of
+   the drawn first integrator failed its settle row as "has no layout yet", although those blocks
+   only drive the bench. They are included as plain subcircuits in that configuration.
