@@ -58,7 +58,9 @@ schematic means every block as a schematic with junction areas and estimated wir
 Each settle figure is the range over -40, 27 and 85 C. The extracted settle figures at tt, slow
 and fast -40 and 27 C come from that CI run of signoff/integrator1.toml, and fast at 85 C from a
 rerun with the settle bench at reltol 1e-5 throughout, since the run in CI used a looser warm-up
-that took wrong decisions there (doc/failures.rst, Test benches). The OTA's gain and margins are the
+that took wrong decisions there (doc/failures.rst, Test benches). Their steps of 0.335 to 0.336 V
+show that the other runs reached the periodic state. The schematic settle figures were taken with
+the earlier bench of sixteen warm-up periods. The OTA's gain and margins are the
 worst over -40, 27 and 85 C. On the extracted amplifier and CMFB cells, before the sinks were
 widened, tt gave 70.0 dB, 72.6 deg integrating, 59.7 deg holding and 82.5 deg for the CMFB loop.
 The dc and wake benches were not run on the final sources: function_tt, ones_density,
@@ -81,7 +83,7 @@ signoff/pending with the other unmet items.
 
 A 256-clock dc run at tt takes 242,000 to 253,000 Newton iterations with the breakpoints that the
 comparator needs (doc/failures.rst, Modulator), about 7 to 10 CPU minutes under CI's load. The
-settle bench takes about 3 CPU minutes a run on the schematic. `.ci/run` prints its wall time and
+settle bench takes about 6 CPU minutes a run on the schematic. `.ci/run` prints its wall time and
 the CPU minutes of all its children. The whole run is estimated at 300 to 400 CPU minutes, over the
 200 that a two-core machine allows within CI's 120 minutes, and stands in signoff/pending.
 
