@@ -55,8 +55,10 @@ named and the finding stays open until it lands.
        for Tian's probe.
      - serious
      - the layout script draws the OTA as a cell of its own, probed at its ports
-     - ota_ac in ``signoff run signoff/modulator.toml`` probes the extracted fosca_ota_amp and
-       fosca_ota_cmfb, drawn as cells of their own inside the first integrator
+     - ota_ac probes fosca_ota_amp and fosca_ota_cmfb at their ports. Both are drawn as cells of
+       their own inside the first integrator, and a run on their extracted netlists is recorded in
+       the README; ``signoff/modulator.toml`` judges them on the schematic until the item
+       layout_in_modulator of ``signoff/pending`` is closed
    * - 7
      - Holding the CMFB node at a transient's value through 1 TOhm sets gain and margins at a wrong
        operating point, since 0.1 mV there moves the output common mode by 0.12 to 0.19 V.
@@ -89,8 +91,8 @@ named and the finding stays open until it lands.
        be high at once.
      - minor
      - budget updated; p2d waits for the latch's ready; DAC selects formed from the delayed phase
-     - settle on the extracted first integrator at every corner, -40, 27 and 85 C, in both
-       configurations; phase_gen bench prints the ready-to-p2d order
+     - settle on the extracted first integrator at every corner, -40, 27 and 85 C, in
+       ``signoff/integrator1.toml``; phase_gen bench prints the ready-to-p2d order
    * - 12
      - A phase-generator fault cannot fail settle if the settle bench holds no phase generator.
      - minor
