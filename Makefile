@@ -28,7 +28,12 @@ LEAVES := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch
 
 layout:
 	mkdir -p build/layout
-	for cell in $(LEAVES) fosca_integrator1; do $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { tail -20 build/layout/$$cell.log; exit 1; }; done
+	# magic exits 0 after a script error, so a GDS that was not written anew fails the target
+	for cell in $(LEAVES) fosca_integrator1; do \
+	  rm -f build/layout/$$cell.gds; \
+	  $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 	$(or $(PYTHON_EXE),python3) layout/png.py
 
 # crossings of the supply, temperature and process ranges, outside CI
