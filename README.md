@@ -55,11 +55,11 @@ schematic means every block as a schematic with junction areas and estimated wir
 | reference start-up | at most 500 ns | | | 482.5 ns at 1.62 V, 85 C | schematic |
 | supply current while converting | at most 120 uA | 78.3 uA | | | schematic |
 
-Each settle figure is the range over -40, 27 and 85 C. The extracted settle figures at tt, slow
-and fast -40 and 27 C come from that CI run of signoff/integrator1.toml, and fast at 85 C from a
-rerun with the settle bench at reltol 1e-5 throughout, since the run in CI used a looser warm-up
-that took wrong decisions there (doc/failures.rst, Test benches). Their steps of 0.335 to 0.336 V
-show that the other runs reached the periodic state. The schematic settle figures were taken with
+Each settle figure is the range over -40, 27 and 85 C. The extracted settle figures come from
+`signoff run signoff/integrator1.toml` inside a later `bash .ci/run` on a clean clone of commit
+98932c9, which ended in SIGNOFF PASS with the lost via caught. An
+earlier run with a looser warm-up tolerance took wrong decisions at fast, 85 C (doc/failures.rst,
+Test benches). The schematic settle figures were taken with
 the earlier bench of sixteen warm-up periods. The OTA's gain and margins are the
 worst over -40, 27 and 85 C. On the extracted amplifier and CMFB cells, before the sinks were
 widened, tt gave 70.0 dB, 72.6 deg integrating, 59.7 deg holding and 82.5 deg for the CMFB loop.
