@@ -35,11 +35,13 @@ function (1 - z^-1)^2.
 The first integrator (its OTA amplifier, CMFB network, bias branch, switches, DAC selects and the
 common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. It
 passes DRC in KLayout and in Magic's full rules and matches its schematic in LVS, in
-`signoff run signoff/integrator1.toml` inside a `bash .ci/run` on a clean clone of commit 02ee182
-(2026-12-20), which also caught the planted lost via. That run was stopped during the modulator's
-configuration, because its dc runs on the extracted cells could not finish within CI's time (see
-signoff/pending), so no whole CI run is quoted here. The figures below come from single runs of
-`signoff sim` on 2026-12-20 on the sources of commit b3d3023 or later, which hold the final sizes.
+`signoff run signoff/integrator1.toml` inside `bash .ci/run` on clean clones of commits 02ee182 and
+98932c9 (2026-12-20), and both caught the planted lost via. The first of those CI runs was stopped
+during the modulator's configuration, because its dc runs on the extracted cells could not finish
+within CI's time (see signoff/pending), and the second had not reached the end of that
+configuration when these figures were written, so no whole CI run is quoted here. The other figures
+below come from single runs of `signoff sim` on 2026-12-20 on the sources of commit b3d3023 or
+later, which hold the final sizes.
 Extracted means the drawn cells simulated from their extracted layouts (capacitance only), and
 schematic means every block as a schematic with junction areas and estimated wire loads.
 
