@@ -22,17 +22,23 @@ tt: layout
 timing: layout
 	DC_CLOCKS=10 signoff sim $(CONFIG) dc --corner slow --at dc=0 --samples 0
 
-# drawn cells, into build/layout
+# drawn cells, into build/layout, and their extracted netlists with the fingers merged, into
+# build/merged (the netlists that signoff checks against the schematic and the benches simulate)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch
+DRAWN := fosca_ota_amp fosca_ota_cmfb fosca_bias_branch fosca_integrator1
 
 layout:
-	mkdir -p build/layout
-	# magic exits 0 after a script error, so a GDS that was not written anew fails the target
-	for cell in $(LEAVES) fosca_integrator1; do \
+	mkdir -p build/layout build/merged
+	# magic exits 0 after a script error, so a GDS or netlist that was not written anew fails the target
+	for cell in $(DRAWN); do \
 	  rm -f build/layout/$$cell.gds; \
 	  $(MAGIC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1; \
 	  test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
+	for cell in $(DRAWN); do \
+	  CELL=$$cell $(MAGIC) layout/extract.tcl > build/merged/$$cell.log 2>&1; \
+	  test -s build/merged/$$cell.flat.spice || { tail -20 build/merged/$$cell.log; exit 1; }; \
+	  python3 layout/merge.py build/merged/$$cell.flat.spice build/merged/$$cell.spice || exit 1; \
 	done
 	$(or $(PYTHON_EXE),python3) layout/png.py
 

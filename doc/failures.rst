@@ -270,6 +270,17 @@ Enable jogs beside the gate-line jogs
    The amplifier's enb and vbn pins came to lie next to each other, and their jogs ran 2.1 um
    apart up to the bus (1.7 fF). A vss shield now runs up the middle of every widened jog gap.
 
+One instance a finger in the extracted netlists
+   Magic's extraction gives one transistor instance a finger: the amplifier's 31 schematic
+   instances became 182 and the first integrator's 115 became 372. ngspice evaluates the model
+   once an instance, so a 32-clock dc run at tt took 1.67 times the schematic's CPU time at the
+   same Newton iteration count, and the 256-clock runs no longer fitted CI's time. layout/merge.py
+   now merges fingers that share every net, W and L into one instance with m, with each junction's
+   area and perimeter summed over the fingers, and signoff simulates that netlist (its extracted
+   key). The wiring capacitance is unchanged (1,525 fF in the amplifier, 4,374 fF in the first
+   integrator, as in signoff's own extraction), and the same 32-clock run took 1.10 times the
+   schematic's CPU time.
+
 Test benches
 ------------
 

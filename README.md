@@ -129,7 +129,7 @@ Every subcircuit and cell carries the prefix fosca_.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a block: ota_amp, ota_cmfb, ota, bias_branch, bias_core, comparator, phase_gen, gates, sc_switch, integrator1, integrator2, modulator |
-| layout/ | Magic scripts of the drawn cells (ota_amp, ota_cmfb, bias_branch, integrator1) and the PNG script |
+| layout/ | Magic scripts of the drawn cells (ota_amp, ota_cmfb, bias_branch, integrator1), the extraction script and finger merge that make the netlists the benches simulate, and the PNG script |
 | benches/ | ngspice benches (dc is a command, ota_ac.sp is written by ota_ac.py) |
 | measure/ | measurements that the benches' scripts make, each with its tests |
 | model/ | the ideal loop and the budget |
