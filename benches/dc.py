@@ -3,7 +3,9 @@
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_DC set.
 Prints density_error, the ones count, each integrator's largest output at the ends of its integration
 phases (settled) and at any time (peak), its largest wrong-way kick within a phase, v1 at the end
-(an analog figure that shows mismatch acting), and the run's transient iterations and CPU minutes.
+(an analog figure that shows mismatch acting), the decisions taken against the comparator's input
+beyond 5 mV (the simulator's, measure/decisions.py) and the largest such input, and the run's
+transient iterations and CPU minutes.
 """
 
 import os
@@ -18,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import density, swing, waveform  # noqa: E402
+from measure import decisions, density, swing, waveform  # noqa: E402
 
 PERIOD = 500e-9
 HIGH = 249e-9
@@ -26,6 +28,8 @@ EDGE = 1e-9
 RELEASE = 300e-9
 CLOCKS = int(os.environ.get("DC_CLOCKS", "256"))
 SAMPLE_DELAY = 200e-9
+# the comparator samples v2 this long after the falling clock edge
+DECIDE_DELAY = 1e-9
 HALF_REFERENCE = 0.45
 VCM = 0.9
 
@@ -142,6 +146,9 @@ def main():
     print(f"v1_kick_v = {waveform.fmt(swing.kick(time, v1, *zip(*phase2)) / 2)}")
     print(f"v2_kick_v = {waveform.fmt(swing.kick(time, v2, *zip(*phase1)) / 2)}")
     print(f"v1_end_v = {waveform.fmt(v1[-1])}")
+    wrong, worst = decisions.against_input(time, v2, instants - SAMPLE_DELAY + DECIDE_DELAY, bits)
+    print(f"wrong_decisions = {wrong}")
+    print(f"wrong_decision_mv = {waveform.fmt(worst * 1e3)}")
     print(f"iterations = {iterations[-1]}")
     print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
 

@@ -56,9 +56,8 @@ named and the finding stays open until it lands.
      - serious
      - the layout script draws the OTA as a cell of its own, probed at its ports
      - ota_ac probes fosca_ota_amp and fosca_ota_cmfb at their ports. Both are drawn as cells of
-       their own inside the first integrator, and a run on their extracted netlists is recorded in
-       the README; ``signoff/modulator.toml`` judges them on the schematic until the item
-       layout_in_modulator of ``signoff/pending`` is closed
+       their own inside the first integrator, and ``signoff/modulator.toml`` simulates them from
+       their extracted layouts at every corner, -40, 27 and 85 C
    * - 7
      - Holding the CMFB node at a transient's value through 1 TOhm sets gain and margins at a wrong
        operating point, since 0.1 mV there moves the output common mode by 0.12 to 0.19 V.
@@ -175,8 +174,10 @@ repaired in the work that closed the corners and drew the core.
    * - 22
      - CI took about 470 CPU minutes, over what a two-core machine gives inside CI's 120 minutes.
      - serious
-     - settle warms up for ten periods at a loose tolerance and tightens it for the measured step;
-       the dc bench's breakpoints were made finer where the comparator decides, because coarser
-       ones gave wrong decisions at the fast corner and in mismatch samples. The budget is not met
-       yet and stands in ``signoff/pending``
-     - ``.ci/run`` prints its CPU minutes beside its wall time
+     - the drawn cells are simulated with the fingers of each transistor merged into one instance;
+       settle warms up for six periods at reltol 1e-4 (a loose warm-up tolerance gave wrong
+       decisions and was withdrawn); the dc bench keeps its breakpoints every 0.25 ns where the
+       comparator decides, because coarser ones gave wrong decisions at the fast corner and in
+       mismatch samples. The budget is not met and stands in ``signoff/pending``
+     - ``.ci/run`` prints its CPU minutes beside its wall time; the row decisions of
+       ``signoff/modulator.toml`` counts the dc runs' decisions against an input beyond 5 mV

@@ -163,6 +163,14 @@ A step across p2's rise flipped a decided comparator
    less charge than chgtol. Breakpoints every 2 ns through p2 and p2d prevent it. A chgtol of 1e-16
    did not: it doubled the iterations and still gave three wrong decisions.
 
+Breakpoints 4 ns apart through p2 and p2d
+   Spacing the breakpoints after the decision 4 ns apart instead of 2 ns (steps up to 1.6 ns) saved
+   7% of the dc bench's iterations. In 64-clock runs the nominal corners took no decision against
+   their input, but one tt mismatch sample decided -8.35 mV as a 1 where the 2 ns spacing decided
+   -1.06 and -2.03 mV as 0s in the same sample. The 2 ns spacing stays. The dc bench now counts
+   decisions against an input beyond 5 mV (measure/decisions.py), and the row decisions of
+   signoff/modulator.toml holds the nominal runs at none.
+
 Step control by a sine on a bench capacitor does not hold the step
    Two 1 pF capacitors driven with a windowed sine and cosine were to hold the step near a fifth of
    the sine's period without the breakpoints' cut. With a 1 ns sine the steps stayed at 0.45 to
