@@ -4,7 +4,9 @@ Crossed corners
 The locked corners pair slow process with low supply and cold, and fast process with high supply
 and hot. The crossings below are the rest of the specification's range (1.62 to 1.98 V, -40 to
 85 C, and resistors and capacitors against the transistors). They are defined in
-``crossed/crossed.toml`` and run outside CI by ``make crossed``, with every block as a schematic.
+``crossed/crossed.toml`` and run outside CI by ``make crossed``, with the drawn cells (the first
+integrator, the OTA amplifier and CMFB network, and the bias branch) simulated from their extracted
+layouts and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -48,13 +50,111 @@ and hot. The crossings below are the rest of the specification's range (1.62 to 
 Results
 -------
 
-The figures below were printed by ``signoff sim crossed/crossed.toml`` on 2026-12-20. The comparator
-and phase generator ran on the sources of commit 397c738, and startup, range and ota_ac on those of
-commit 1bfc1b9 (OTA widened for range, before the first OTA's current was raised). The rows
-marked final were run again by ``signoff sim signoff/modulator.toml --schematic --at vdd=1.62``
-on the sources of commit b3d3023. The settle, wake and 64-clock dc runs of ``make crossed`` have
-not been run at the crossings yet.
+The figures below were printed by ``make crossed`` on 2026-12-21, on the sources of commit 4a2117c
+with the drawn cells extracted (``make layout``). Startup, the OTA figures and settle are the worst
+over the bench's cases; wake is the worst of its three releases; dc is a 64-clock run at 0 and +0.5
+of full scale.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - startup (ns)
+     - linear range (V a side)
+     - OTA gain (dB)
+     - pm integrate, hold (deg)
+     - pm CMFB (deg)
+     - comparator decision (ns)
+     - gap p1d to p2 (ns)
+     - settle (ns)
+     - wake (us)
+     - dc density error; v1, v2 settled (V a side)
+   * - ss_high_cold
+     - 270.0
+     - 0.537
+     - 73.2
+     - 73.7, 61.8
+     - 78.9
+     - 1.12
+     - 12.0
+     - 145.7
+     - 1.17
+     - 0.016; 0.230, 0.141
+   * - ss_low_hot
+     - 177.7
+     - 0.331
+     - 70.6
+     - 74.2, 61.8
+     - 80.0
+     - 1.42
+     - 12.8
+     - 177.3
+     - 1.20
+     - 0; 0.225, 0.200
+   * - ff_low_hot
+     - 263.6
+     - **0.327**
+     - 69.4
+     - 72.0, 59.6
+     - 79.7
+     - 1.07
+     - 10.0
+     - 128.4
+     - 1.15
+     - 0.016; 0.225, 0.300
+   * - ff_low_cold
+     - 144.7
+     - 0.405
+     - 69.2
+     - 72.3, 59.5
+     - 79.9
+     - 1.03
+     - 11.3
+     - 128.2
+     - 1.15
+     - 0.016; 0.223, 0.160
+   * - ss_rc_low
+     - 213.7
+     - 0.372
+     - 72.0
+     - 73.8, 60.1
+     - 80.4
+     - 1.43
+     - 11.5
+     - 121.2
+     - 1.15
+     - 0; 0.225, 0.113
+   * - ff_rc_high
+     - 247.5
+     - 0.500
+     - 71.0
+     - 73.0, 61.6
+     - 79.4
+     - 0.83
+     - 12.1
+     - 170.4
+     - 1.20
+     - 0; 0.169, 0.118
+
+Every block worked at every crossing, and every dc run took no decision against the comparator's
+input beyond 5 mV. One row was missed: at ff, 1.62 V, 85 C the drawn OTA's linear range is 0.327 V
+a side against the project's 0.33 V (0.334 V on the schematic, in the earlier run below), while
+the dc run at +0.5 of full scale there drives v2 to 0.300 V a side at the ends of its phases. That
+crossing is kept as the row linear_range_ff_low_supply of ``signoff/modulator.toml`` and stands in
+``signoff/pending``. At ss, 1.62 V, 85 C, which is also the slow corner at 85 C, the range is
+0.331 V. Start-up at ff, 1.62 V, 85 C took 263.6 ns with the drawn bias branch, against 482.5 ns
+with its schematic in a run of ``signoff sim crossed/crossed.toml startup --schematic`` on the same
+sources. The holding phase margin is 59.5 to 59.6 deg at ff and 1.62 V, above the 55 deg limit and
+under the 60 deg aimed at for the worst locked corner.
+
+Earlier run on the schematic
+----------------------------
+
+The figures below were printed by ``signoff sim crossed/crossed.toml`` on 2026-12-20 with every
+block as a schematic. The comparator and phase generator ran on the sources of commit 397c738, and
+startup, range and ota_ac on those of commit 1bfc1b9 (OTA widened for range, before the first OTA's
+current was raised). The rows marked final were run again by ``signoff sim
+signoff/modulator.toml --schematic --at vdd=1.62`` on the sources of commit b3d3023.
 .. list-table::
    :header-rows: 1
 
@@ -114,9 +214,3 @@ not been run at the crossings yet.
      - 83.0
      - 0.83
      - 12.0
-
-Every block worked at every crossing that was run, and no row was missed. Two cases lie close to
-their limits. At ff, 1.62 V, 85 C the bias core takes 482.5 ns to come within 5% after a 10 us
-supply ramp (limit 500 ns), and the OTA's linear range is 0.334 V a side (the project's limit
-0.33 V). The rows startup and linear_range hold them only at the locked corners, so neither
-crossing is a row of its own yet.
