@@ -296,10 +296,11 @@ Loose warm-up tolerance in the settle bench
    With the ten warm-up periods at reltol = 1e-3 and 1e-5 only from the period before the
    measured step, the comparator took wrong decisions at ff, 1.98 V, 85 C, v1 walked away from its
    periodic state (0.17 to 0.88 V a side), and the measured step was 0.22 V at 384 ns. The bench
-   runs at reltol = 1e-5 throughout, which gave 116.5 ns with the 0.335 V step. It later went to
-   six warm-up periods at reltol = 1e-4 throughout, for run time: on the extracted first
-   integrator at tt 27 C, ss -40 C and ff 85 C that gave 142.0, 178.1 and 116.5 ns against 142.0,
-   178.3 and 116.5 ns with ten periods at 1e-5, with the same 0.335 V step.
+   runs at reltol = 1e-5 throughout, which gave 116.5 ns with the 0.335 V step. For run time it
+   later went to reltol = 1e-4 throughout: with six warm-up periods, on the extracted first
+   integrator at tt 27 C, ss -40 C and ff 85 C, that gave 142.0, 178.1 and 116.5 ns against 142.0,
+   178.3 and 116.5 ns with ten periods at 1e-5, with the same 0.335 V step. The bench keeps the
+   ten periods that the design review asks for before the measured step.
 
 Bench circuits listed as cells of the drawn block's configuration
    Listing the phase generator, bias core and comparator with no layout in the configuration of
