@@ -175,7 +175,7 @@ repaired in the work that closed the corners and drew the core.
      - CI took about 470 CPU minutes, over what a two-core machine gives inside CI's 120 minutes.
      - serious
      - the drawn cells are simulated with the fingers of each transistor merged into one instance;
-       settle warms up for six periods at reltol 1e-4 (a loose warm-up tolerance gave wrong
+       settle runs its ten warm-up periods at reltol 1e-4 (a looser warm-up tolerance gave wrong
        decisions and was withdrawn); the dc bench keeps its breakpoints every 0.25 ns where the
        comparator decides, because coarser ones gave wrong decisions at the fast corner and in
        mismatch samples. The budget is not met and stands in ``signoff/pending``
