@@ -33,61 +33,70 @@ function (1 - z^-1)^2.
 ## Results
 
 The first integrator (its OTA amplifier, CMFB network, bias branch, switches, DAC selects and the
-common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. It
-passes DRC in KLayout and in Magic's full rules and matches its schematic in LVS, in
-`signoff run signoff/integrator1.toml` inside `bash .ci/run` on clean clones of commits 02ee182 and
-98932c9 (2026-12-20), and both caught the planted lost via. The first of those CI runs was stopped
-during the modulator's configuration, because its dc runs on the extracted cells could not finish
-within CI's time (see signoff/pending), and the second had not reached the end of that
-configuration when these figures were written, so no whole CI run is quoted here. The other figures
-below come from single runs of `signoff sim` on 2026-12-20 on the sources of commit b3d3023 or
-later, which hold the final sizes.
-Extracted means the drawn cells simulated from their extracted layouts (capacitance only), and
-schematic means every block as a schematic with junction areas and estimated wire loads.
+common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. In
+`bash .ci/run` on a clean clone of commit cc030bf (2026-12-21), `signoff run
+signoff/integrator1.toml` passed DRC in KLayout and in Magic's full rules, LVS and extraction, met
+the settle row on the extracted block and caught the planted lost via (SIGNOFF PASS). In the same
+run `signoff run signoff/modulator.toml` simulated the drawn cells from their extracted layouts
+(capacitance only, the fingers of each transistor merged into one instance by layout/merge.py) at
+every corner; its verdict is given under Sign-off below.
 
-| Figure | Limit | tt | slow | fast | Netlist |
-|---|---|---|---|---|---|
-| settle, half-scale step to 0.1% | at most 200 ns | 138.9 to 144.4 ns | 176.0 to 178.3 ns | 110.4 to 116.5 ns | extracted |
-| settle, the same | at most 200 ns | 108.2 to 112.5 ns | 140.7 to 143.6 ns | | schematic |
-| OTA linear range a side (own row) | at least 0.33 V | | 0.337 to 0.410 V | 0.334 V at 1.62 V, 85 C | schematic |
-| OTA gain, full bias | at least 60 dB | | 70.4 dB | 71.5 dB | schematic |
-| phase margin, integrating | at least 55 deg | | 77.7 deg | 73.7 deg | schematic |
-| phase margin, holding | at least 55 deg | | 64.8 deg | 61.2 deg | schematic |
-| CMFB phase margin | at least 45 deg | | 82.2 deg | 80.0 deg | schematic |
-| reference start-up | at most 500 ns | | | 482.5 ns at 1.62 V, 85 C | schematic |
-| supply current while converting | at most 120 uA | 78.3 uA | | | schematic |
+| Figure | Limit | Corner | Schematic | Extracted |
+|---|---|---|---|---|
+| settle, half-scale step to 0.1% | at most 200 ns | tt | 108.1 to 112.3 ns | 138.8 to 144.4 ns |
+| | | slow | 140.5 to 143.4 ns | 175.9 to 178.2 ns |
+| | | fast | 83.0 to 88.1 ns | 110.3 to 116.5 ns |
+| OTA gain, full bias | at least 60 dB | tt, slow, fast | 70.7, 70.0, 71.0 dB | 71.3, 70.6, 71.5 dB |
+| phase margin, integrating | at least 55 deg | tt, slow, fast | 75.6, 77.4, 73.6 deg | 72.7, 74.2, 71.5 deg |
+| phase margin, holding | at least 55 deg | tt, slow, fast | 62.8, 64.6, 61.0 deg | 59.8, 61.1, 58.4 deg |
+| CMFB phase margin | at least 45 deg | tt, slow, fast | 80.9, 82.0, 80.1 deg | 79.3, 80.0, 78.8 deg |
+| OTA linear range a side (own row) | at least 0.33 V | tt, slow, fast | | 0.435, 0.331, 0.446 V |
+| ones-density error, 256 clocks | at most 0.02 | tt, slow, fast | | 0, 0, 0.004 (mismatch samples at tt: at most 0.008) |
+| wake, release to the first integration settled | at most 2 us | tt, slow, fast | | 1.17 us; no value at -40 C, 1.21 us at 27 and 85 C; 1.14 us |
+| reference start-up | at most 500 ns | tt, slow, fast | | 166.4, 284.3, 203.7 ns |
+| supply current while converting | at most 120 uA | tt | 78.3 uA | 83.9 uA |
 
-Each settle figure is the range over -40, 27 and 85 C. The extracted settle figures come from
-`signoff run signoff/integrator1.toml` inside a later `bash .ci/run` on a clean clone of commit
-98932c9, which ended in SIGNOFF PASS with the lost via caught. An
-earlier run with a looser warm-up tolerance took wrong decisions at fast, 85 C (doc/failures.rst,
-Test benches). The schematic settle figures were taken with
-the earlier bench of sixteen warm-up periods. The OTA's gain and margins are the
-worst over -40, 27 and 85 C. On the extracted amplifier and CMFB cells, before the sinks were
-widened, tt gave 70.0 dB, 72.6 deg integrating, 59.7 deg holding and 82.5 deg for the CMFB loop.
-The dc and wake benches were not run on the final sources: function_tt, ones_density,
-ones_density_mismatch and wake stand as last measured in CI (the previous landing) until the next
-CI run. The area of the drawn first integrator is 103,510 um^2 (OTA amplifier 11,903, CMFB network
-867, bias branch 4,339).
+Each figure is the worst (for settle, the range) over -40, 27 and 85 C at that corner. The
+extracted figures come from the CI run above. The schematic figures come from `signoff sim
+signoff/modulator.toml ota_ac settle --schematic --corner tt,slow,fast` on 2026-12-21 on the
+sources of commit 4a2117c, whose settle bench warmed up for six periods instead of ten; on the
+extracted block six and ten periods gave the same settle time within 0.3 ns at tt 27 C, ss -40 C
+and ff 85 C (doc/failures.rst, Test benches). The schematic supply current comes from `signoff sim` on commit b3d3023
+(2026-12-20); the other rows below the CMFB margin were not run on the schematic of these sources.
+The wake row fails at the slow corner, -40 C: after a release 20 ns before a rising edge with both
+CMFB nodes at 0 V, the first integration ends 0.134% from its step, outside the 0.1% band, so the
+bench prints no wake time; it stands in signoff/pending. In the mismatch samples the dc runs took 1
+to 3 decisions against inputs of 5.2 to 10.4 mV, within the comparator's mismatch offset and its
+2.7 to 4.6 mV shift with the stored bit; the nominal runs took none (the row decisions). The settle
+run at slow, 85 C started from ngspice's transient operating point, because gmin and source
+stepping failed; its settle time agreed with an earlier run from a converged operating point within
+0.1 ns. The area of the drawn first integrator is
+103,510 um^2 (OTA amplifier 11,903, CMFB network 867, bias branch 4,339).
 
 ![Drawn first integrator](doc/fosca_integrator1.png)
 
-The picture is generated by layout/png.py from the GDS that `make layout` builds. The settle row
-misses the 170 ns that was aimed at on the extracted block at the slow corner (178.3 ns), because
-each output carries about 350 fF of wiring and each summing node about 240 fF.
+The picture is generated by layout/png.py from the GDS that `make layout` builds. Two aims for the
+extracted block are missed, with the limits met: settle at the slow corner takes 178.2 ns against
+the 170 ns aimed at, because each output carries about 350 fF of wiring (128 fF of it to vss, mostly
+the MIM bottom plates) and each summing node about 240 fF; and the holding phase margin at the fast
+corner is 58.4 deg against the 60 deg aimed at.
 
 The crossings of supply, temperature and process that the locked corners leave out are run by
-`make crossed` and recorded in doc/crossed_corners.rst. The rows of the model, its agreement with
+`make crossed` and recorded in doc/crossed_corners.rst. At ff, 1.62 V, 85 C the drawn OTA's linear
+range is 0.327 V a side, under the project's 0.33 V; that crossing is the row
+linear_range_ff_low_supply and stands in signoff/pending. The rows of the model, its agreement with
 the transistors, the decimator and its flow, and the datasheet are not built yet. They stand in
 signoff/pending with the other unmet items.
 
 ### Run time
 
-A 256-clock dc run at tt takes 242,000 to 253,000 Newton iterations with the breakpoints that the
-comparator needs (doc/failures.rst, Modulator), about 7 to 10 CPU minutes under CI's load. The
-settle bench takes about 6 CPU minutes a run on the schematic. `.ci/run` prints its wall time and
-the CPU minutes of all its children. The whole run is estimated at 300 to 400 CPU minutes, over the
-200 that a two-core machine allows within CI's 120 minutes, and stands in signoff/pending.
+In `bash .ci/run` on a clean clone of commit cc030bf (2026-12-21, eight cores, eight simulations at
+once) the whole run took 118 minutes of wall time and 841 CPU minutes, far over the 200 that a
+two-core machine allows within CI's 120 minutes; this stands in signoff/pending with the attempts
+made. The 24 dc runs took 20.3 to 22.3 CPU minutes each (239,000 to 255,000 Newton iterations with
+the breakpoints that the comparator needs, doc/failures.rst, Modulator), 66 minutes of the wall
+time. `.ci/run` now runs half again as many simulations as cores, and the row settle_tt shares the
+settle row's run at tt, 27 C; neither change was in that run.
 
 ## Set-up and use
 
@@ -98,7 +107,7 @@ modulator at the typical corner, the three DC tests of function_tt:
     make test
     make tt
 
-`make tt` builds the layout into build/layout and prints a line for each row that the dc bench
+`make tt` builds the layout into build/layout and its extracted netlists into build/merged, and prints a line for each row that the dc bench
 serves. It exits with an error while
 model_agreement, which compares the dc runs with the model, has no model to compare with. The
 function_tt line is the result.
@@ -118,6 +127,12 @@ and of parts not built yet, which CI prints. `signoff run signoff/integrator1.to
 and extraction of the drawn cells and the settle row on the extracted first integrator, against
 signoff/integrator1.limits.toml. `bash .ci/run` builds the layout, runs the tests and every
 configuration in signoff/, and prints its wall time and the CPU minutes of all its children.
+
+In the CI run on commit cc030bf, signoff/integrator1.toml ended in SIGNOFF PASS and
+signoff/modulator.toml in SIGNOFF FAIL. Every failed row of the modulator but one stood in
+signoff/pending; the one that did not, wake at the slow corner, -40 C, has been listed there since,
+so that configuration should now end in SIGNOFF OPEN; no whole run has shown that yet. Its planted fault on the bias
+phases was caught (settle_tt).
 
 The tools used are ngspice 45, Magic 8.3 with the kit's generators, KLayout (its Python module draws
 the PNG), signoff, Python 3.11 with numpy and pytest, and GNU make.
