@@ -292,9 +292,9 @@ One instance a finger in the extracted netlists
 First integration after a release at the slow corner on the drawn block
    With the extracted first integrator, at ss, 1.62 V, -40 C, the first integration after a
    release 20 ns before a rising edge with both CMFB nodes at 0 V ended 0.134% from its step, and
-   the wake bench printed no wake time; the schematic's run gave one. The drawn block settles
-   about 35 ns later at that corner (178 against 143 ns in steady state), which leaves too little
-   of the first phase for the common mode to recover from 0 V. Not mended yet: running one clock
+   the wake bench printed no wake time; the schematic's run gave one. The cause is not isolated
+   yet: the drawn block settles about 35 ns later at that corner (178 against 143 ns in steady
+   state), and this case starts with the CMFB nodes at 0 V. Not mended yet: running one clock
    later (a third synchroniser stage) or a faster common-mode recovery after release are the
    candidates; the row stands in signoff/pending.
 
