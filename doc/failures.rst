@@ -292,11 +292,13 @@ One instance a finger in the extracted netlists
 First integration after a release at the slow corner on the drawn block
    With the extracted first integrator, at ss, 1.62 V, -40 C, the first integration after a
    release 20 ns before a rising edge with both CMFB nodes at 0 V ended 0.134% from its step, and
-   the wake bench printed no wake time; the schematic's run gave one. The cause is not isolated
-   yet: the drawn block settles about 35 ns later at that corner (178 against 143 ns in steady
-   state), and this case starts with the CMFB nodes at 0 V. Not mended yet: running one clock
-   later (a third synchroniser stage) or a faster common-mode recovery after release are the
-   candidates; the row stands in signoff/pending.
+   the wake bench printed no wake time; the schematic's run gave one. The error is nearly static
+   through the end of the phase (0.141% at 220 ns, 0.134% at 248 ns, read from that CI run's
+   waveform): the first integration transfers 0.45 mV less of its 339 mV step than the steady
+   ones, so more time in the phase would not close it. The cause is not isolated yet; the case
+   starts with the CMFB nodes at 0 V, so bias or common mode still recovering at the first
+   integration is the first suspect. Not mended yet: running one clock later (a third
+   synchroniser stage) is the candidate; the row stands in signoff/pending.
 
 Test benches
 ------------
