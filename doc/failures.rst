@@ -297,8 +297,12 @@ First integration after a release at the slow corner on the drawn block
    waveform): the first integration transfers 0.45 mV less of its 339 mV step than the steady
    ones, so more time in the phase would not close it. The cause is not isolated yet; the case
    starts with the CMFB nodes at 0 V, so bias or common mode still recovering at the first
-   integration is the first suspect. Not mended yet: running one clock later (a third
-   synchroniser stage) is the candidate; the row stands in signoff/pending.
+   integration is the first suspect: this release leaves 520 ns from release to run, the others
+   730 and 770 ns, and start-up at that corner takes up to 284 ns to come within 5%. A copy with a
+   third synchroniser stage (run one clock later) gave 0.001 to 0.002% and wake times of 1.46 to
+   1.71 us in all three releases at that corner. It is not in the design yet, because the dc
+   bench's stop and the settle bench's measured period must move with it and it has run at that
+   corner only; the row stands in signoff/pending.
 
 Test benches
 ------------
