@@ -44,7 +44,7 @@ every corner; its verdict is given under Sign-off below.
 | Figure | Limit | Corner | Schematic | Extracted |
 |---|---|---|---|---|
 | settle, half-scale step to 0.1% | at most 200 ns | tt | 108.1 to 112.3 ns | 138.8 to 144.4 ns |
-| | | slow | 140.5 to 143.4 ns | 175.9 to 178.2 ns |
+| | | slow | 140.5 to 143.5 ns | 175.9 to 178.2 ns |
 | | | fast | 83.0 to 88.1 ns | 110.3 to 116.5 ns |
 | OTA gain, full bias | at least 60 dB | tt, slow, fast | 70.7, 70.0, 71.0 dB | 71.3, 70.6, 71.5 dB |
 | phase margin, integrating | at least 55 deg | tt, slow, fast | 75.6, 77.4, 73.6 deg | 72.7, 74.2, 71.5 deg |
@@ -57,11 +57,11 @@ every corner; its verdict is given under Sign-off below.
 | supply current while converting | at most 120 uA | tt | 78.3 uA | 83.9 uA |
 
 Each figure is the worst (for settle, the range) over -40, 27 and 85 C at that corner. The
-extracted figures come from the CI run above. The schematic figures come from `signoff sim
-signoff/modulator.toml ota_ac settle --schematic --corner tt,slow,fast` on 2026-12-21 on the
-sources of commit 4a2117c, whose settle bench warmed up for six periods instead of ten; on the
-extracted block six and ten periods gave the same settle time within 0.3 ns at tt 27 C, ss -40 C
-and ff 85 C (doc/failures.rst, Test benches). The schematic supply current comes from `signoff sim` on commit b3d3023
+extracted figures come from the CI run above. The schematic settle figures come from `signoff sim
+signoff/modulator.toml settle --schematic --corner tt,slow,fast` on 2026-12-21 on the sources of
+commit 28d7c76, and the schematic OTA figures from `signoff sim signoff/modulator.toml ota_ac
+--schematic --corner tt,slow,fast` on the same day on those of commit 4a2117c (the OTA, its loads
+and the bench are the same in both). The schematic supply current comes from `signoff sim` on commit b3d3023
 (2026-12-20); the other rows below the CMFB margin were not run on the schematic of these sources.
 The wake row fails at the slow corner, -40 C: after a release 20 ns before a rising edge with both
 CMFB nodes at 0 V, the first integration ends 0.134% from its step, outside the 0.1% band, so the
