@@ -57,7 +57,6 @@ def merge(text):
     """Returns the netlist with parallel fingers merged, and the counts before and after."""
     out = []
     groups = {}
-    order = []
     before = 0
     for line in _joined(text):
         words = line.split()
@@ -80,7 +79,6 @@ def merge(text):
             key = (model, tuple(sorted((drain, source))), gate, body, params.get("w"), params.get("l"))
             if key not in groups:
                 groups[key] = {"nets": nets, "m": 0.0, "area": {}, "perimeter": {}}
-                order.append(key)
                 out.append(key)
             group = groups[key]
             group["m"] += multiplier
@@ -94,7 +92,6 @@ def merge(text):
             key = (model, tuple(nets), params.get("w"), params.get("l"))
             if key not in groups:
                 groups[key] = {"nets": nets, "m": 0.0}
-                order.append(key)
                 out.append(key)
             groups[key]["m"] += multiplier
 
