@@ -35,6 +35,8 @@ VCM = 0.9
 
 # breakpoints after the falling clock edge: from, to and spacing (ns)
 TICKS = ((3.5, 7.0, 0.25), (8.0, 30.0, 2.0))
+# and about each rising edge that the synchroniser can act on (ns)
+SYNC_TICKS = (-0.5, 2.0, 0.25)
 
 DECK = """\
 * dc test of the modulator
@@ -75,6 +77,12 @@ crun run 0 50f
 vtick tick 0 pwl(0 0 {ticks} {period} 0) r=0
 rtick tick 0 1k
 
+* Breakpoints through the synchroniser's rising edges up to run. A 0.35 ns step across the
+* third flip-flop's capture at tt let Newton settle its master in the other state, so run
+* stayed low.
+vsync sync 0 pwl(0 0 {sync_ticks} {stop} 0)
+rsync sync 0 1k
+
 .options {options}
 .save v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
 .tran 10n {stop} 0 {max_step}
@@ -95,13 +103,17 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     dc = float(os.environ["SIGNOFF_DC"])
-    run_latest = RELEASE + 2 * PERIOD
+    run_latest = RELEASE + 3 * PERIOD
     stop = run_latest + (CLOCKS + 1) * PERIOD
     # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 and
     # reltol 2e-3 for run time, with the breakpoints above guarding the decision.
     offsets = [first + spacing * index for first, last, spacing in TICKS for index in range(round((last - first) / spacing) + 1)]
     ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.5g} 0" for offset in offsets)
-    deck = DECK.format(ticks=ticks,
+    first, last, spacing = SYNC_TICKS
+    edges = PERIOD * np.arange(np.ceil(RELEASE / PERIOD), np.floor(run_latest / PERIOD) + 1)
+    sync_ticks = " ".join(f"{edge + (first + spacing * index) * 1e-9:.6g} 0"
+        for edge in edges for index in range(round((last - first) / spacing) + 1))
+    deck = DECK.format(ticks=ticks, sync_ticks=sync_ticks,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
         inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
         release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=2e-3 klu",

@@ -4,7 +4,7 @@ wake-up of the modulator from power-down
 * x = -0.5 of full scale, so the first decision (y = 1) gives the larger step
 .param x=-0.5
 .param period=500n high=249n edge=1n
-.param release=0.48u again=7.01u pulse=10u icm=0
+.param release=0.48u again=8.01u pulse=10u icm=0
 
 vdd vdd 0 {vdd}
 
@@ -40,7 +40,7 @@ crun run 0 50f
 
 .options reltol=1e-4 method=gear klu
 .save v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
-.tran 0.1n 7.3u 0 2n
+.tran 0.1n 8.3u 0 2n
 
 .control
 set wr_singlescale
@@ -50,9 +50,10 @@ set wr_vecnames
 run
 wrdata wake1.txt v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 
-* release 20 ns after a falling edge, cmfb nodes at vdd; pd rises 10 ns after a falling edge
-alterparam release=0.27u
-alterparam again=7.26u
+* release 20 ns after a rising edge, the latest run for its clock, cmfb nodes at vdd; pd rises
+* 10 ns after a falling edge
+alterparam release=0.52u
+alterparam again=8.26u
 alterparam icm=1
 reset
 run
@@ -60,7 +61,7 @@ wrdata wake2.txt v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 
 * release 20 ns before a falling edge, cmfb nodes at vdd; a 100 ns pd pulse
 alterparam release=0.23u
-alterparam again=7.01u
+alterparam again=8.01u
 alterparam pulse=100n
 reset
 run

@@ -39,7 +39,8 @@ named and the finding stays open until it lands.
        starts with the output common mode 0.1 to 0.29 V low.
      - serious
      - while run is low and the bias is up, each CMFB node is held at its branch's replica level;
-       run rises at the second rising edge after release
+       run rises at the third rising edge after release, because with the extracted first integrator
+       at ss, -40 C the first integration after a 520 ns release ended 0.13% short of its step
      - wake with ``.ic`` on both CMFB nodes at 0 V and at vdd, every corner at -40, 27 and 85 C
    * - 5
      - A wake figure taken from a stretched phase passes an under-biased first integration, and the
@@ -48,8 +49,8 @@ named and the finding stays open until it lands.
      - wake judged on the real clock against the same step later in the run, at two release phases;
        startup row 500 ns; reltol = 1e-5 in settle, and 1e-4 in wake, where it moved
        wake_us by under 2 ns against 1e-5 at tt
-     - wake releases 20 ns before a rising edge, 20 ns after a falling edge and 20 ns before a falling
-       edge. The run with a weakened start-up device comes with the planted faults.
+     - wake releases 20 ns before a rising edge, 20 ns after a rising edge (the latest run) and 20 ns
+       before a falling edge. The run with a weakened start-up device comes with the planted faults.
    * - 6
      - The OTA rows need the extracted OTA, but a flat extraction of the first integrator leaves no place
        for Tian's probe.
@@ -81,8 +82,9 @@ named and the finding stays open until it lands.
      - pd reached run only through the synchroniser, so up to 740 ns of unbiased conversion counted
        as valid, and a 100 ns pd pulse never lowered run.
      - minor
-     - pd clears the synchroniser asynchronously. The clear is released 1.7 to 2.6 ns after pd and
-       q1 reaches the second flip-flop 1.6 to 2.3 ns late, away from the gated clock's edges
+     - pd clears the synchroniser asynchronously. The clear is released 1.7 to 2.6 ns after pd, and
+       q1 and q2 each reach the next flip-flop through an rc delay (1.6 to 2.3 ns for q1), away from
+       the gated clock's edges
      - wake raises pd 10 ns after a rising and a falling edge and pulses it for 100 ns, and prints
        run_fall_ns. dc prints run_rise_us in every run and mismatch sample
    * - 11

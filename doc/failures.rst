@@ -298,14 +298,21 @@ First integration after a release at the slow corner on the drawn block
    ones, so more time in the phase would not close it. The cause is not isolated yet; the case
    starts with the CMFB nodes at 0 V, so bias or common mode still recovering at the first
    integration is the first suspect: this release leaves 520 ns from release to run, the others
-   730 and 770 ns, and start-up at that corner takes up to 284 ns to come within 5%. A copy with a
-   third synchroniser stage (run one clock later) gave 0.001 to 0.002% and wake times of 1.46 to
-   1.71 us in all three releases at that corner. It is not in the design yet, because the dc
-   bench's stop and the settle bench's measured period must move with it and it has run at that
-   corner only; the row stands in signoff/pending.
+   730 and 770 ns, and start-up at that corner takes up to 284 ns to come within 5%. A third
+   synchroniser stage now lets run rise one clock later, which at that corner gave 0.001 to 0.002%
+   on a trial copy. The dc bench stops one clock later and the settle bench measures the decision-0
+   step one clock later, so both keep their warm-up. The wake bench's second release moved from
+   20 ns after a falling edge to 20 ns after a rising edge, the latest run for a given clock.
 
 Test benches
 ------------
+
+Third synchroniser flip-flop settled in the wrong state in the dc bench
+   With the third stage in place, the dc bench at tt (Gear, trtol = 20, reltol = 2e-3) took a
+   0.35 ns step across the flip-flop's first capture. Newton left its master node at 0.2 V with the
+   hold gate closed, so run pulsed for 1 ns at every rising edge and never stayed high. The same
+   flip-flop captured with 0.1 ns steps, and the second stage had not shown it. The dc bench now
+   sets breakpoints every 0.25 ns from 0.5 ns before to 2 ns after each rising edge up to run.
 
 Loose warm-up tolerance in the settle bench
    With the ten warm-up periods at reltol = 1e-3 and 1e-5 only from the period before the

@@ -42,20 +42,27 @@ xclrs vdd vss clrrc pdlate fosca_phase_gen_sense
 xclrbn vdd vss pd pdlate clrb fosca_nor2 wn=0.42 wp=1
 xclr vdd vss clrb clr fosca_inv wn=0.6 wp=1.2
 
-* synchroniser, cleared at once by pd, run at the second rising edge after release
+* Synchroniser, cleared at once by pd, run at the third rising edge after release. With
+* two stages the first integration at ss, -40 C ended 0.13% short of its step after a
+* 520 ns release, so the bias and common mode get one more clock.
 xsync1 vdd vss vdd ckf ckfb clr clrb q1 fosca_phase_gen_dffc
 xsync2 vdd vss q1d ckf ckfb clr clrb q2 fosca_phase_gen_dffc
+xsync3 vdd vss q2d ckf ckfb clr clrb q3 fosca_phase_gen_dffc
 
-* Both flip-flops share the slow gated clock, and with mismatch q1 passed straight
-* through the second one at the same edge. q1 reaches it 1.6 to 2.3 ns late.
+* The flip-flops share the slow gated clock, and with mismatch q1 passed straight
+* through the second one at the same edge. q1 and q2 reach the next stage 1.6 to 2.3 ns late.
 xrq1 q1 q1rc vss sky130_fd_pr__res_high_po w=0.35 l=80
 xcq1 vss q1rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1s vdd vss q1rc q1late fosca_phase_gen_sense
 xq1d vdd vss q1late q1d fosca_inv wn=0.42 wp=0.84
+xrq2 q2 q2rc vss sky130_fd_pr__res_high_po w=0.35 l=80
+xcq2 vss q2rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq2s vdd vss q2rc q2late fosca_phase_gen_sense
+xq2d vdd vss q2late q2d fosca_inv wn=0.42 wp=0.84
 
 * reset drivers, en follows the rst line so phase 1 starts after rst has fallen
 * rst and rstb carry eight switch gates each, like the phase lines
-xrsti vdd vss q2 rsti fosca_inv wn=0.42 wp=0.84
+xrsti vdd vss q3 rsti fosca_inv wn=0.42 wp=0.84
 xrstbi vdd vss rsti runi fosca_inv wn=0.6 wp=1.2
 xrst vdd vss runi rst fosca_inv wn=3 wp=6
 xrstb vdd vss rsti rstb fosca_inv wn=3 wp=6
