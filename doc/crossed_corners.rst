@@ -140,9 +140,12 @@ Every block worked at every crossing, and every dc run took no decision against 
 input beyond 5 mV. One row was missed: at ff, 1.62 V, 85 C the drawn OTA's linear range is 0.327 V
 a side against the project's 0.33 V (0.334 V on the schematic, in the earlier run below), while
 the dc run at +0.5 of full scale there drives v2 to 0.300 V a side at the ends of its phases. That
-crossing is kept as the row linear_range_ff_low_supply of ``signoff/modulator.toml`` and stands in
-``signoff/pending``. At ss, 1.62 V, 85 C, which is also the slow corner at 85 C, the range is
-0.331 V. Start-up at ff, 1.62 V, 85 C took 263.6 ns with the drawn bias branch, against 482.5 ns
+crossing is kept as the row linear_range_ff_low_supply of ``signoff/modulator.toml``. At ss,
+1.62 V, 85 C, which is also the slow corner at 85 C, the range was 0.331 V. The pmos cascodes
+ended the range there (doc/failures.rst, OTA and bias branch), and a shorter triode device on the vcasp line now
+gives 0.342 V at ff, 1.62 V, 85 C (``signoff sim signoff/modulator.toml range --corner fast --at
+vdd=1.62 --at temp=85`` on the extracted cells, 2026-12-21) and at least 0.342 V at the nine
+locked points. The table above was not run again with it. Start-up at ff, 1.62 V, 85 C took 263.6 ns with the drawn bias branch, against 482.5 ns
 with its schematic in a run of ``signoff sim crossed/crossed.toml startup --schematic`` on the same
 sources. The holding phase margin is 59.5 to 59.6 deg at ff and 1.62 V, above the 55 deg limit and
 under the 60 deg aimed at for the worst locked corner.

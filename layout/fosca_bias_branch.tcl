@@ -17,7 +17,7 @@ set devices {
     xbnc   p 4.8 1 1  vbn vcasp bn2
     xbnd   n 1 0.5 1  vbn vbn vss
     xcpn   n 2 2 1  vcasp iref vss
-    xcpt   p 0.55 1.5 1  cp1 vcasp cp0
+    xcpt   p 0.55 1.2 1  cp1 vcasp cp0
     xcpx   p 1 0.15 1  cp0 pd vdd
     xcpd   p 4.8 1 1  vcasp vcasp cp1
     xcns   p 5 1 1  cn1 vbp vdd

@@ -31,11 +31,13 @@ xbnc vbn vcasp bn2 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10
 xbnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pmos cascode line, triode device under a diode, opened in power-down. The triode drop is
-* the folding sources' drain-source voltage, 0.12 V at ss, -40 C to 0.17 V at ss, 85 C in the
-* first integrator. This size rises 1.4 times over temperature, closer to the sources' saturation
-* voltage than the 1.55 times of 0.42/1.3, and keeps its drop at ff, 85 C below that at ss.
+* the folding sources' drain-source voltage at full bias, 0.11 V at ss, -40 C to 0.15 V at ss,
+* 85 C. It rises 1.4 times over temperature, as the sources' saturation voltage does, where
+* 0.42/1.3 rose 1.55 times. At 1.62 V and 85 C the pmos cascodes end the linear range, so the
+* drop is kept short of what the sources' gain alone would want (L = 1.5 um gave 0.327 V a side
+* at ff, 1.62 V, 85 C against 0.342 V now, for 3 dB more gain).
 xcpn vcasp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1.5 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xcpt cp1 vcasp cp0 vdd sky130_fd_pr__pfet_01v8 w=0.55 l=1.2 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
 xcpx cp0 pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpd vcasp vcasp cp1 vdd sky130_fd_pr__pfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
