@@ -4,8 +4,8 @@ Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD an
 Prints density_error, the ones count, each integrator's largest output at the ends of its integration
 phases (settled) and at any time (peak), its largest wrong-way kick within a phase, v1 at the end
 (an analog figure that shows mismatch acting), the decisions taken against the comparator's input
-beyond 5 mV (the simulator's, measure/decisions.py) and the largest such input, and the run's
-transient iterations and CPU minutes.
+beyond 5 mV (the simulator's, measure/decisions.py) and the largest such input, how often y left
+its decision before the next one (y_flips), and the run's transient iterations and CPU minutes.
 """
 
 import os
@@ -35,6 +35,8 @@ VCM = 0.9
 
 # breakpoints after the falling clock edge: from, to and spacing (ns)
 TICKS = ((3.5, 7.0, 0.25), (8.0, 30.0, 2.0))
+# after the rising edge, through the comparator's reset (ns)
+RISE_TICKS = (1.0, 6.0, 1.0)
 # and about each rising edge that the synchroniser can act on (ns)
 SYNC_TICKS = (-0.5, 2.0, 0.25)
 
@@ -61,7 +63,9 @@ vinp inps 0 {inp}
 rinp inps inp 200
 vinn inns 0 {inn}
 rinn inns inn 200
-vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
+* Clock and breakpoints are written out over the whole run. Repeating sources lost the
+* breakpoints of 7 to 12 rising edges in 64 clocks, and a step across an edge flipped y.
+vclk clks 0 pwl({clock})
 rclk clks clk 100
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
 rpd pds pd 100
@@ -70,18 +74,15 @@ xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
 cy y 0 50f
 crun run 0 50f
 
-* Breakpoints each period, every 0.25 ns through the comparator's decision (steps of 0.1 ns at
-* most) and every 2 ns from there to past p2d. Gear steps much longer than the latch's time
-* constant reverse or stall its regeneration, and a long step across p2 or p2d let Newton flip
-* the decided latch.
-vtick tick 0 pwl(0 0 {ticks} {period} 0) r=0
+* Breakpoints each period, every 1 ns through the comparator's reset after the rising edge,
+* every 0.25 ns through its decision (steps of 0.1 ns at most) and every 2 ns from there to past
+* p2d. Gear steps much longer than the latch's time constant reverse or stall its regeneration,
+* and a long step across the reset, p2 or p2d let Newton flip the decided latch.
+* Through the synchroniser's rising edges up to run the breakpoints are 0.25 ns apart. A 0.35 ns
+* step across the third flip-flop's capture at tt let Newton settle its master in the other
+* state, so run stayed low.
+vtick tick 0 pwl({ticks})
 rtick tick 0 1k
-
-* Breakpoints through the synchroniser's rising edges up to run. A 0.35 ns step across the
-* third flip-flop's capture at tt let Newton settle its master in the other state, so run
-* stayed low.
-vsync sync 0 pwl(0 0 {sync_ticks} {stop} 0)
-rsync sync 0 1k
 
 .options {options}
 .save v(y) v(run) v(xmod.v1p) v(xmod.v1n) v(xmod.v2p) v(xmod.v2n)
@@ -105,15 +106,21 @@ def main():
     dc = float(os.environ["SIGNOFF_DC"])
     run_latest = RELEASE + 3 * PERIOD
     stop = run_latest + (CLOCKS + 1) * PERIOD
+
+    def spread(first, last, spacing):
+        return [1e-9 * (first + spacing * index) for index in range(round((last - first) / spacing) + 1)]
+
+    periods = PERIOD * np.arange(int(np.ceil(stop / PERIOD)) + 1)
+    each_period = spread(*RISE_TICKS) + [HIGH + EDGE + offset for ticks in TICKS for offset in spread(*ticks)]
+    edges = periods[(periods >= RELEASE) & (periods <= run_latest)]
+    instants = {round(start + offset, 13) for start in periods for offset in each_period}
+    instants |= {round(edge + offset, 13) for edge in edges for offset in spread(*SYNC_TICKS)}
+    ticks = " ".join(f"{instant:.12g} 0" for instant in sorted(instants) if 0 < instant < stop)
+    corners = ((0.0, 0.0), (EDGE, vdd), (EDGE + HIGH, vdd), (2 * EDGE + HIGH, 0.0))
+    clock = " ".join(f"{start + time:.12g} {level:g}" for start in periods for time, level in corners)
     # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 and
     # reltol 2e-3 for run time, with the breakpoints above guarding the decision.
-    offsets = [first + spacing * index for first, last, spacing in TICKS for index in range(round((last - first) / spacing) + 1)]
-    ticks = " ".join(f"{HIGH + EDGE + offset * 1e-9:.5g} 0" for offset in offsets)
-    first, last, spacing = SYNC_TICKS
-    edges = PERIOD * np.arange(np.ceil(RELEASE / PERIOD), np.floor(run_latest / PERIOD) + 1)
-    sync_ticks = " ".join(f"{edge + (first + spacing * index) * 1e-9:.6g} 0"
-        for edge in edges for index in range(round((last - first) / spacing) + 1))
-    deck = DECK.format(ticks=ticks, sync_ticks=sync_ticks,
+    deck = DECK.format(ticks=f"0 0 {ticks} {stop:.12g} 0", clock=clock,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
         inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
         release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=2e-3 klu",
@@ -161,6 +168,8 @@ def main():
     wrong, worst = decisions.against_input(time, v2, instants - SAMPLE_DELAY + DECIDE_DELAY, bits)
     print(f"wrong_decisions = {wrong}")
     print(f"wrong_decision_mv = {waveform.fmt(worst * 1e3)}")
+    held_to = instants[1:] - SAMPLE_DELAY + DECIDE_DELAY
+    print(f"y_flips = {decisions.flips(time, waveform.column(table, 'y'), vdd / 2, instants[:-1], held_to)}")
     print(f"iterations = {iterations[-1]}")
     print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
 

@@ -34,10 +34,13 @@ xbranch2b vddb 0 ib2 pdb vddb vbnb2 vbpb2 vcasnb2 vcaspb2 vrepb2 enb2 enbb2 fosc
 .save v(pda) v(vddb) i(vma1) i(vma2) i(vmb1) i(vmb2) i(vdda)
 * gear, because trapezoidal integration rang by several percent on the ammeter currents
 .options method=gear
+* a 3 ns maximum step moved the release start_ns at the fast corner by 2.9 ns
 .tran 1n {stop} 0 2n
 
-* steady currents of copy b over its supply, for the ramp's band
-.dc vddb 0 {vdd} 5m
+* Steady currents of copy b over its supply, for the ramp's band. Most points fall back on gmin
+* stepping, so the sweep costs more than the transient. Steps of 20 mV moved the ramp's start_ns at
+* the fast corner by 1.9 ns, and 10 mV steps stay within 0.2 ns of 5 mV ones.
+.dc vddb 0 {vdd} 10m
 
 .control
 set wr_singlescale

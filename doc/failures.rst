@@ -52,6 +52,14 @@ Linear range lost to the pmos stack when hot
    cascodes 48/1 with their replicas scaled, the triode devices shorter and the drain switches
    doubled, for at least 0.345 V at every corner.
 
+Linear range lost to the pmos cascodes at ff, 1.62 V, 85 C
+   On the drawn OTA the range was 0.327 V a side there (0.3305 V at ss, 1.62 V, 85 C). The pmos
+   cascodes ended it: with 0.53 V across them at the centre, their gds rose 4.2 times by the edge,
+   against 1.6 times for the nmos cascodes, while the folding sources and sinks stayed saturated.
+   The vcasp line's triode device went from 0.55/1.5 to 0.55/1.2, which raises the folding nodes
+   by about 27 mV, for at least 0.342 V everywhere. It costs about 3 dB of centre gain and 6 ns of
+   settling at the slow corner (184 ns against 178 ns).
+
 Gain of the cold corner traded for swing of the hot one
    The triode drop that sets the sources' drain level rises about 1.6 times from -40 to 85 C,
    faster than their saturation voltage (1.4 times). Sized for the hot swing, it leaves the
@@ -306,6 +314,30 @@ First integration after a release at the slow corner on the drawn block
 
 Test benches
 ------------
+
+y left its decision across the rising clock edge in the dc bench
+   In 64-clock dc runs at the three corners y changed state between the bit's reading and the next
+   decision 17 times in 8 runs, after inputs of up to 107 mV, so the second integrator integrated
+   with the wrong reference (at ss, -40 C, dc +0.5, v2 rose 46 mV in place of 238 mV). The clock's
+   pulse source and the repeating breakpoint source lost their breakpoints at 7 to 12 of 65 rising
+   edges, and single steps of 0.9 to 4 ns crossed the edge and the comparator's reset. The dc bench
+   now writes the clock and its breakpoints out over the whole run, adds breakpoints every 1 ns
+   from 1 to 6 ns after each rising edge, and prints y_flips, which the row held_decisions holds
+   at zero. The decisions row reads the bit 200 ns after the falling edge, so it never saw these.
+
+Cheaper steps in the dc bench
+   Device bypass (``.options bypass=1``) left the iteration count as it was, and its decisions
+   parted from the present bench's at an input of 0.1 mV. Breakpoints from 4 ns through the
+   decision and from 12 to 26 ns through p2 and p2d took 6 to 9% fewer iterations, but were judged
+   against runs that still had the flips above. An XSPICE triangle oscillator that was to cap the
+   step through temporary breakpoints took 662 points a clock against 195. None is used.
+
+Maximum step of the start-up bench
+   A 3 ns maximum step moved the release figure at ff, 85 C from 34.72 to 31.84 ns, and 4 and 5 ns
+   moved it 1.3 and 1.9 ns at tt, so the step stays at 2 ns. Most of the bench's cost is its supply
+   sweep, where 271 of 361 points fall back on gmin stepping. A 20 mV sweep moved the ramp's figure
+   at ff, 85 C by 1.9 ns, so the sweep runs in 10 mV steps (within 0.2 ns of 5 mV, 40% fewer
+   iterations).
 
 Third synchroniser flip-flop settled in the wrong state in the dc bench
    With the third stage in place, the dc bench at tt (Gear, trtol = 20, reltol = 2e-3) took a
