@@ -151,10 +151,11 @@ repaired in the work that closed the corners and drew the core.
      - serious
      - the PMOS cascode left saturation first on the rising side, because the vcasp line's triode
        drop rose with temperature faster than the sources' saturation voltage. Folding sources of
-       5/1, cascodes of 48/1 with their replicas scaled, and a shorter triode device give at least
-       0.33 V at every corner, temperature and crossing
-     - the range bench and its row linear_range (at least 0.33 V) at every corner, -40, 27 and 85 C;
-       ``make crossed`` at ss, 1.62 V, 85 C and ff, 1.62 V, -40 and 85 C
+       5/1, cascodes of 48/1 with their replicas scaled, and a shorter triode device (0.55/1.2)
+       give at least 0.34 V at every corner and temperature and at ff, 1.62 V, 85 C
+     - the range bench and its row linear_range (at least 0.33 V) at every corner, -40, 27 and 85 C,
+       and the row linear_range_ff_low_supply at ff, 1.62 V, 85 C; ``make crossed`` at ss, 1.62 V,
+       85 C and ff, 1.62 V, -40 and 85 C
    * - 19
      - v1_peak_v read the wrong-way kick at each DAC edge rather than the loop's state, so 0.47 V in a
        mismatch sample said nothing about clipping.
@@ -180,6 +181,10 @@ repaired in the work that closed the corners and drew the core.
        settle runs its ten warm-up periods at reltol 1e-4 (a looser warm-up tolerance gave wrong
        decisions and was withdrawn); the dc bench keeps its breakpoints every 0.25 ns where the
        comparator decides, because coarser ones gave wrong decisions at the fast corner and in
-       mismatch samples. The budget is not met and stands in ``signoff/pending``
-     - ``.ci/run`` prints its CPU minutes beside its wall time; the row decisions of
-       ``signoff/modulator.toml`` counts the dc runs' decisions against an input beyond 5 mV
+       mismatch samples, and it writes its clock and breakpoints out over the run, because the
+       repeating sources lost some rising edges' breakpoints and y flipped there. The start-up
+       bench sweeps its supply in 10 mV steps. The budget is not met and stands in
+       ``signoff/pending``
+     - ``.ci/run`` prints its CPU minutes beside its wall time; the rows decisions and
+       held_decisions of ``signoff/modulator.toml`` count the dc runs' decisions against an input
+       beyond 5 mV and the times y left its decision before the next one

@@ -64,7 +64,8 @@ Gain of the cold corner traded for swing of the hot one
    The triode drop that sets the sources' drain level rises about 1.6 times from -40 to 85 C,
    faster than their saturation voltage (1.4 times). Sized for the hot swing, it leaves the
    sources close to triode when cold, so the OTA's gain is 69.7 dB at ss, -40 C against 71 dB
-   hot. A line that follows the saturation voltage more closely would recover it.
+   hot. The 0.55 um wide triode device used since rises about 1.4 times, as the saturation
+   voltage does.
 
 Bias core
 ---------

@@ -34,70 +34,73 @@ function (1 - z^-1)^2.
 
 The first integrator (its OTA amplifier, CMFB network, bias branch, switches, DAC selects and the
 common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. In
-`bash .ci/run` on a clean clone of commit cc030bf (2026-12-21), `signoff run
+`bash .ci/run` on a clean clone of commit 7b4dea9 (2026-12-21), `signoff run
 signoff/integrator1.toml` passed DRC in KLayout and in Magic's full rules, LVS and extraction, met
 the settle row on the extracted block and caught the planted lost via (SIGNOFF PASS). In the same
 run `signoff run signoff/modulator.toml` simulated the drawn cells from their extracted layouts
 (capacitance only, the fingers of each transistor merged into one instance by layout/merge.py) at
-every corner; its verdict is given under Sign-off below.
+every corner and gave SIGNOFF OPEN, with only the items of signoff/pending open (see Sign-off
+below).
 
 | Figure | Limit | Corner | Schematic | Extracted |
 |---|---|---|---|---|
-| settle, half-scale step to 0.1% | at most 200 ns | tt | 108.1 to 112.3 ns | 138.8 to 144.4 ns |
-| | | slow | 140.5 to 143.5 ns | 175.9 to 178.2 ns |
-| | | fast | 83.0 to 88.1 ns | 110.3 to 116.5 ns |
-| OTA gain, full bias | at least 60 dB | tt, slow, fast | 70.7, 70.0, 71.0 dB | 71.3, 70.6, 71.5 dB |
-| phase margin, integrating | at least 55 deg | tt, slow, fast | 75.6, 77.4, 73.6 deg | 72.7, 74.2, 71.5 deg |
-| phase margin, holding | at least 55 deg | tt, slow, fast | 62.8, 64.6, 61.0 deg | 59.8, 61.1, 58.4 deg |
-| CMFB phase margin | at least 45 deg | tt, slow, fast | 80.9, 82.0, 80.1 deg | 79.3, 80.0, 78.8 deg |
-| OTA linear range a side (own row) | at least 0.33 V | tt, slow, fast | | 0.435, 0.331, 0.446 V |
-| ones-density error, 256 clocks | at most 0.02 | tt, slow, fast | | 0, 0, 0.004 (mismatch samples at tt: at most 0.008) |
-| wake, release to the first integration settled | at most 2 us | tt, slow, fast | | 1.17 us; no value at -40 C, 1.21 us at 27 and 85 C; 1.14 us |
-| reference start-up | at most 500 ns | tt, slow, fast | | 166.4, 284.3, 203.7 ns |
-| supply current while converting | at most 120 uA | tt | 78.3 uA | 83.9 uA |
+| settle, half-scale step to 0.1% | at most 200 ns | tt | 113.3 to 118.5 ns | 143.7 to 150.1 ns |
+| | | slow | 147.2 to 149.4 ns | 182.2 to 183.9 ns |
+| | | fast | 87.4 to 93.2 ns | 114.3 to 121.2 ns |
+| OTA gain, full bias | at least 60 dB | tt, slow, fast | 67.1, 66.3, 67.6 dB | 68.4, 67.4, 69.0 dB |
+| phase margin, integrating | at least 55 deg | tt, slow, fast | 75.8, 77.6, 73.8 deg | 73.2, 74.6, 72.0 deg |
+| phase margin, holding | at least 55 deg | tt, slow, fast | 63.0, 64.8, 61.2 deg | 60.0, 61.4, 58.7 deg |
+| CMFB phase margin | at least 45 deg | tt, slow, fast | 80.9, 82.0, 80.2 deg | 79.3, 80.1, 78.9 deg |
+| OTA linear range a side (own row) | at least 0.33 V | tt, slow, fast | | 0.449, 0.345, 0.458 V (0.342 V at ff, 1.62 V, 85 C) |
+| ones-density error, 256 clocks | at most 0.02 | tt, slow, fast | | 0.004, 0, 0 (mismatch samples at tt: at most 0.016) |
+| wake, release to the first integration settled | at most 2 us | tt, slow, fast | | 1.89, 1.92, 1.86 us |
+| reference start-up | at most 500 ns | tt, slow, fast | | 166.4, 284.1, 203.5 ns |
+| supply current while converting | at most 120 uA | tt | 77.9 uA | 83.6 uA |
 
 Each figure is the worst (for settle, the range) over -40, 27 and 85 C at that corner. The
-extracted figures come from the CI run above. The schematic settle figures come from `signoff sim
-signoff/modulator.toml settle --schematic --corner tt,slow,fast` on 2026-12-21 on the sources of
-commit 28d7c76, and the schematic OTA figures from `signoff sim signoff/modulator.toml ota_ac
---schematic --corner tt,slow,fast` on the same day on those of commit 4a2117c (the OTA, its loads
-and the bench are the same in both). The schematic supply current comes from `signoff sim` on commit b3d3023
-(2026-12-20); the other rows below the CMFB margin were not run on the schematic of these sources.
-The wake row fails at the slow corner, -40 C: after a release 20 ns before a rising edge with both
-CMFB nodes at 0 V, the first integration ends 0.134% from its step, outside the 0.1% band, so the
-bench prints no wake time; it stands in signoff/pending. In the mismatch samples the dc runs took 1
-to 3 decisions against inputs of 5.2 to 10.4 mV, which a comparator offset in those samples and its
-2.7 to 4.6 mV shift with the stored bit could explain (the offset of those samples was not
-measured); the nominal runs took none (the row decisions). The settle
-run at slow, 85 C started from ngspice's transient operating point, because gmin and source
-stepping failed; its settle time agreed with an earlier run from a converged operating point within
-0.1 ns. The area of the drawn first integrator is
-103,510 um^2 (OTA amplifier 11,903, CMFB network 867, bias branch 4,339).
+extracted figures come from the CI run above. The schematic figures come from `signoff sim
+signoff/modulator.toml BENCH --schematic --corner tt,slow,fast` for settle and ota_ac, and at tt for
+supply, on 2026-12-21 on the sources of that commit. The other rows below the CMFB margin were not
+run on the schematic of these sources.
+
+Run rises at the third rising edge after a release of pd, so the wake time depends on where in the
+clock the release falls. The wake bench releases 20 ns before a rising edge (1.42 to 1.46 us), 20 ns
+after one, which gives the latest run (1.85 to 1.92 us), and 20 ns before a falling edge (1.64 to
+1.71 us). In every case the first integration ends within 0.015% of the same step taken later in
+the run. The dc runs took no decision against the comparator's input beyond 5 mV in the nominal runs
+(the row decisions), and y never left a decision before the next one (the row held_decisions). In
+two of the five mismatch samples the dc runs took 2 to 7 decisions against inputs of up to 9.8 mV,
+which a comparator offset in those samples could explain (the offset of those samples was not
+measured). The area of the drawn first integrator is 103,510 um^2 (OTA amplifier 11,903, CMFB
+network 867, bias branch 4,339).
 
 ![Drawn first integrator](doc/fosca_integrator1.png)
 
 The picture is generated by layout/png.py from the GDS that `make layout` builds. Two aims for the
-extracted block are missed, with the limits met: settle at the slow corner takes 178.2 ns against
+extracted block are missed, with the limits met: settle at the slow corner takes 183.9 ns against
 the 170 ns aimed at, because each output carries about 350 fF of wiring (128 fF of it to vss) and
-each summing node about 240 fF; and the holding phase margin at the fast
-corner is 58.4 deg against the 60 deg aimed at.
+each summing node about 240 fF, and the shorter vcasp triode device that holds the linear range at
+ff, 1.62 V, 85 C cost about 6 ns there; and the holding phase margin at the fast corner is 58.7 deg
+against the 60 deg aimed at.
 
 The crossings of supply, temperature and process that the locked corners leave out are run by
 `make crossed` and recorded in doc/crossed_corners.rst. At ff, 1.62 V, 85 C the drawn OTA's linear
-range is 0.327 V a side, under the project's 0.33 V; that crossing is the row
-linear_range_ff_low_supply and stands in signoff/pending. The rows of the model, its agreement with
-the transistors, the decimator and its flow, and the datasheet are not built yet. They stand in
-signoff/pending with the other unmet items.
+range was 0.327 V a side, under the project's 0.33 V. That crossing is kept as the row
+linear_range_ff_low_supply, which gave 0.342 V in the CI run above. The rows of the model, its
+agreement with the transistors, the decimator and its flow, and the datasheet are not built yet.
+They stand in signoff/pending with the other unmet items.
 
 ### Run time
 
-In `bash .ci/run` on a clean clone of commit cc030bf (2026-12-21, eight cores, eight simulations at
-once) the whole run took 118 minutes of wall time and 841 CPU minutes, far over the 200 that a
-two-core machine allows within CI's 120 minutes; this stands in signoff/pending with the attempts
-made. The 24 dc runs took 20.3 to 22.3 CPU minutes each (239,000 to 255,000 Newton iterations with
-the breakpoints that the comparator needs, doc/failures.rst, Modulator), 66 minutes of the wall
-time. `.ci/run` now runs half again as many simulations as cores, and the row settle_tt shares the
-settle row's run at tt, 27 C; neither change was in that run.
+In `bash .ci/run` on a clean clone of commit 7b4dea9 (2026-12-21, eight cores, twelve simulations of
+the modulator and two of the drawn block at once) the whole run took 129 minutes of wall time and
+952 CPU minutes, far over the 200 that a two-core machine allows within CI's 120 minutes; this
+stands in signoff/pending with the attempts made. The 24 dc runs took 22.1 to 25.2 CPU minutes each
+(253,000 to 272,000 Newton iterations with the breakpoints that the comparator needs,
+doc/failures.rst, Modulator and Test benches). Since that run the benches are listed in
+``signoff/modulator.toml`` in order of their cost a run (wake moved ahead of settle and ota_ac, range
+ahead of supply), so that the short ones fill the end of the run; no whole CI has run with that
+order.
 
 ## Set-up and use
 
@@ -129,11 +132,10 @@ and extraction of the drawn cells and the settle row on the extracted first inte
 signoff/integrator1.limits.toml. `bash .ci/run` builds the layout, runs the tests and every
 configuration in signoff/, and prints its wall time and the CPU minutes of all its children.
 
-In the CI run on commit cc030bf, signoff/integrator1.toml ended in SIGNOFF PASS and
-signoff/modulator.toml in SIGNOFF FAIL. Every failed row of the modulator but one stood in
-signoff/pending; the one that did not, wake at the slow corner, -40 C, has been listed there since,
-so that configuration should now end in SIGNOFF OPEN; no whole run has shown that yet. Its planted fault on the bias
-phases was caught (settle_tt).
+In the CI run on commit 7b4dea9, signoff/integrator1.toml ended in SIGNOFF PASS with its planted
+lost via caught, and signoff/modulator.toml in SIGNOFF OPEN, with its planted fault on the bias
+phases caught (settle_tt). What is still open is the model, the decimator and its flow, the
+datasheet and the CI budget, each listed in signoff/pending.
 
 The tools used are ngspice 45, Magic 8.3 with the kit's generators, KLayout (its Python module draws
 the PNG), signoff, Python 3.11 with numpy and pytest, and GNU make.
