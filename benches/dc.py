@@ -113,16 +113,16 @@ def main():
     periods = PERIOD * np.arange(int(np.ceil(stop / PERIOD)) + 1)
     each_period = spread(*RISE_TICKS) + [HIGH + EDGE + offset for ticks in TICKS for offset in spread(*ticks)]
     edges = periods[(periods >= RELEASE) & (periods <= run_latest)]
-    instants = {round(start + offset, 13) for start in periods for offset in each_period}
-    instants |= {round(edge + offset, 13) for edge in edges for offset in spread(*SYNC_TICKS)}
-    ticks = " ".join(f"{instant:.12g} 0" for instant in sorted(instants) if 0 < instant < stop)
+    breaks = {round(start + offset, 13) for start in periods for offset in each_period}
+    breaks |= {round(edge + offset, 13) for edge in edges for offset in spread(*SYNC_TICKS)}
+    ticks = " ".join(f"{instant:.12g} 0" for instant in sorted(breaks) if 0 < instant < stop)
     corners = ((0.0, 0.0), (EDGE, vdd), (EDGE + HIGH, vdd), (2 * EDGE + HIGH, 0.0))
     clock = " ".join(f"{start + time:.12g} {level:g}" for start in periods for time, level in corners)
     # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 and
     # reltol 2e-3 for run time, with the breakpoints above guarding the decision.
     deck = DECK.format(ticks=f"0 0 {ticks} {stop:.12g} 0", clock=clock,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
-        inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE, edge=EDGE, high=HIGH, period=PERIOD,
+        inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE,
         release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=2e-3 klu",
     )
     (folder / "dc.sp").write_text(deck)
