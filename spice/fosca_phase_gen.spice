@@ -50,7 +50,8 @@ xsync2 vdd vss q1d ckf ckfb clr clrb q2 fosca_phase_gen_dffc
 xsync3 vdd vss q2d ckf ckfb clr clrb q3 fosca_phase_gen_dffc
 
 * The flip-flops share the slow gated clock, and with mismatch q1 passed straight
-* through the second one at the same edge. q1 and q2 reach the next stage 1.6 to 2.3 ns late.
+* through the second one at the same edge. q1 reaches it 1.6 to 2.3 ns late, and q2
+* reaches the third through the same rc delay.
 xrq1 q1 q1rc vss sky130_fd_pr__res_high_po w=0.35 l=80
 xcq1 vss q1rc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xq1s vdd vss q1rc q1late fosca_phase_gen_sense
