@@ -4,7 +4,7 @@ wake-up of the modulator from power-down
 * x = -0.5 of full scale, so the first decision (y = 1) gives the larger step
 .param x=-0.5
 .param period=500n high=249n edge=1n
-.param release=0.48u again=8.01u pulse=10u icm=0
+.param release=0.48u again=6.01u pulse=10u icm=0
 
 vdd vdd 0 {vdd}
 
@@ -27,7 +27,8 @@ rinn inns inn 200
 vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
 rclk clks clk 100
 
-* released at `release`, raised again at `again` for `pulse`
+* released at `release`, raised again at `again` for `pulse`; the reference step (measure/wake.py)
+* lies between 4 periods after the first integration and `again`
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0 {again} 0 {again + edge} {vdd} {again + pulse} {vdd} {again + pulse + edge} 0)
 rpd pds pd 100
 
@@ -40,7 +41,7 @@ crun run 0 50f
 
 .options reltol=1e-4 method=gear klu
 .save v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
-.tran 0.1n 8.3u 0 2n
+.tran 0.1n 6.3u 0 2n
 
 .control
 set wr_singlescale
@@ -53,7 +54,7 @@ wrdata wake1.txt v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 * release 20 ns after a rising edge, the latest run for its clock, cmfb nodes at vdd; pd rises
 * 10 ns after a falling edge
 alterparam release=0.52u
-alterparam again=8.26u
+alterparam again=6.26u
 alterparam icm=1
 reset
 run
@@ -61,7 +62,7 @@ wrdata wake2.txt v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 
 * release 20 ns before a falling edge, cmfb nodes at vdd; a 100 ns pd pulse
 alterparam release=0.23u
-alterparam again=8.01u
+alterparam again=6.01u
 alterparam pulse=100n
 reset
 run

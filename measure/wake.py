@@ -18,7 +18,11 @@ from measure.settle import edges
 from measure.waveform import BadTable
 
 BAND = 1e-3
-STEADY_PERIODS = 8
+# The reference step starts at least this many periods after the first integration. In the wake
+# runs at tt the y = 1 steps 5 and 8 periods after the first differed by 0.015 to 0.017%, and
+# neither by more than that from the first, so bias and common mode are steady by then; the step
+# still moves with v1's level.
+STEADY_PERIODS = 4
 Y_DELAY = 200e-9
 
 
