@@ -28,7 +28,8 @@ vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
 rclk clks clk 100
 
 * released at `release`, raised again at `again` for `pulse`; the reference step (measure/wake.py)
-* lies between 4 periods after the first integration and `again`
+* lies between 4 periods after the first integration and `again`, five periods in each case,
+* since at x = -0.5 four periods can pass without a decision 1
 vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0 {again} 0 {again + edge} {vdd} {again + pulse} {vdd} {again + pulse + edge} 0)
 rpd pds pd 100
 
@@ -41,7 +42,7 @@ crun run 0 50f
 
 .options reltol=1e-4 method=gear klu
 .save v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
-.tran 0.1n 6.3u 0 2n
+.tran 0.1n 6.8u 0 2n
 
 .control
 set wr_singlescale
@@ -54,7 +55,7 @@ wrdata wake1.txt v(clk) v(pd) v(run) v(y) v(xmod.v1p) v(xmod.v1n)
 * release 20 ns after a rising edge, the latest run for its clock, cmfb nodes at vdd; pd rises
 * 10 ns after a falling edge
 alterparam release=0.52u
-alterparam again=6.26u
+alterparam again=6.76u
 alterparam icm=1
 reset
 run
