@@ -4,13 +4,11 @@ settle test of the first integrator, loaded by the second
 
 * x = +0.5 of full scale. Decisions 0 1 1 1 (from the first, at 1.75 us: 1 1 0 1) keep v1 periodic
 * between -0.112 and +0.056 V a side, and each decision 0 gives the larger half-scale step
-* (+0.169 V a side) from -0.112 V a side. The first of them, at 2.75 us, two whole periods after
-* run rises at 1.5 us, is measured: at the three corners and temperatures it settled within 0.2 ns
-* of the one at 6.75 us, ten periods after (within 0.03 ns at 4.75 us), with the same step to 10 uV,
-* so the periods between cost run time only.
+* (+0.169 V a side) from -0.112 V a side. The one at 6.75 us, ten whole periods after run
+* rises at 1.5 us, is measured.
 .param x=0.5
 .param period=500n high=249n edge=1n release=300n
-.param stretch_from=2.80u stretch_to=3.30u
+.param stretch_from=6.80u stretch_to=7.30u
 
 * supplies; the first integrator has its own, so that its bias switch-on shows in i(vdda)
 vdd vdd 0 {vdd}
@@ -33,7 +31,7 @@ rinp inps inp 200
 vinn inns 0 {0.9 - 0.45*x}
 rinn inns inn 200
 
-* clock, held low from the falling edge at 2.75 us to the rising edge at 3.5 us.
+* clock, held low from the falling edge at 6.75 us to the rising edge at 7.5 us.
 * The 750 ns phase ends within 1e-7 of the step from where a 2.25 us one ends.
 vtick tick 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
 vgate gate 0 pwl(0 {vdd} {stretch_from} {vdd} {stretch_from + edge} 0 {stretch_to} 0 {stretch_to + edge} {vdd})
@@ -62,7 +60,7 @@ crun run 0 50f
 * comparator take wrong decisions, which left v1 off its periodic state
 .options reltol=1e-4 method=gear klu
 .save v(clk) v(v1p) v(v1n) i(vdda) v(xint1.vbn) v(xint1.vbp) v(xint1.vcasn) v(xint1.vcasp) v(xint1.cmfb)
-.tran 0.1n 3.52u 0 2n
+.tran 0.1n 7.52u 0 2n
 
 .control
 set wr_singlescale

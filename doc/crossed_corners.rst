@@ -50,10 +50,109 @@ layouts and the other blocks as schematics.
 Results
 -------
 
-The figures below were printed by ``make crossed`` on 2026-12-21, on the sources of commit 4a2117c
-with the drawn cells extracted (``make layout``). Startup, the OTA figures and settle are the worst
-over the bench's cases; wake is the worst of its three releases; dc is a 64-clock run at 0 and +0.5
-of full scale.
+The figures below were printed by ``make crossed`` on 2026-12-21, on the sources of commit e5595e1
+with the drawn cells extracted (``make layout``), in 18 minutes of wall time and 114 CPU minutes on
+eight cores. Startup, the OTA figures and settle are the worst over the bench's cases; wake is the
+worst of its three releases; dc is the worse of two 64-clock runs, at 0 and +0.5 of full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - startup (ns)
+     - linear range (V a side)
+     - OTA gain (dB)
+     - pm integrate, hold (deg)
+     - pm CMFB (deg)
+     - comparator decision (ns)
+     - gap p1d to p2 (ns)
+     - settle (ns)
+     - wake (us)
+     - dc density error; v1, v2 settled (V a side)
+
+   * - ss_high_cold
+     - 269.9
+     - 0.543
+     - 71.0
+     - 74.0, 62.0
+     - 78.9
+     - 1.12
+     - 11.9
+     - 149.6
+     - 1.89
+     - 0; 0.169, 0.118
+   * - ss_low_hot
+     - 177.7
+     - 0.345
+     - 67.4
+     - 74.6, 62.0
+     - 80.1
+     - 1.42
+     - 12.4
+     - 183.9
+     - 1.92
+     - 0; 0.170, 0.118
+   * - ff_low_hot
+     - 263.1
+     - 0.342
+     - 66.0
+     - 72.5, 59.8
+     - 79.8
+     - 1.07
+     - 9.8
+     - 135.0
+     - 1.87
+     - 0; 0.168, 0.117
+   * - ff_low_cold
+     - 144.7
+     - 0.412
+     - 66.4
+     - 72.9, 59.9
+     - 80.0
+     - 1.03
+     - 11.2
+     - 134.1
+     - 1.87
+     - 0; 0.168, 0.113
+   * - ss_rc_low
+     - 213.5
+     - 0.380
+     - 69.7
+     - 74.0, 60.3
+     - 80.4
+     - 1.43
+     - 11.2
+     - 123.9
+     - 1.87
+     - 0; 0.171, 0.111
+   * - ff_rc_high
+     - 247.2
+     - 0.510
+     - 67.8
+     - 73.6, 61.9
+     - 79.4
+     - 0.83
+     - 12.0
+     - 178.5
+     - 1.92
+     - 0; 0.170, 0.118
+
+Every block worked at every crossing and every figure met its limit: the linear range was at
+least 0.342 V a side (ff, 1.62 V, 85 C), settle at most 183.9 ns (ss, 1.62 V, 85 C), wake at most
+1.92 us, and no dc run took a decision against the comparator's input beyond 5 mV or let y leave a
+decision before the next one. The holding phase margin is 59.8 to 59.9 deg at ff and 1.62 V, above
+the 55 deg limit and under the 60 deg aimed at for the worst locked corner. In the earlier run
+below, v2 reached 0.300 V a side at the ends of its phases at ff, 1.62 V, 85 C, and here 0.117 V;
+between the two runs the dc bench came to write its clock out and hold y through each rising edge,
+and the third synchroniser stage and the shorter vcasp triode device were added. Which of these
+changed v2 was not traced.
+
+Earlier run with the extracted cells
+------------------------------------
+
+These figures were printed by ``make crossed`` on 2026-12-21, on the sources of commit 4a2117c,
+before the third synchroniser stage, the shorter vcasp triode device and the dc bench's written-out
+clock.
 
 .. list-table::
    :header-rows: 1

@@ -178,13 +178,13 @@ repaired in the work that closed the corners and drew the core.
      - CI took about 470 CPU minutes, over what a two-core machine gives inside CI's 120 minutes.
      - serious
      - the drawn cells are simulated with the fingers of each transistor merged into one instance;
-       settle runs two warm-up periods at reltol 1e-4 (a looser warm-up tolerance gave wrong
-       decisions and was withdrawn; two gave the settle times of ten within 0.2 ns), and the
-       wake bench takes its reference step from 4 periods after the first integration, not 8; the dc bench keeps its breakpoints every 0.25 ns where the
-       comparator decides, because coarser ones gave wrong decisions at the fast corner and in
-       mismatch samples, and it writes its clock and breakpoints out over the run, because the
-       repeating sources lost some rising edges' breakpoints and y flipped there. The start-up
-       bench sweeps its supply in 10 mV steps. The budget is not met and stands in
+       settle runs its ten warm-up periods (finding 15) at reltol 1e-4 (a looser warm-up tolerance
+       gave wrong decisions and was withdrawn), and the wake bench takes its reference step from
+       4 periods after the first integration, not 8; the dc bench keeps its breakpoints every
+       0.25 ns where the comparator decides, because coarser ones gave wrong decisions at the fast
+       corner and in mismatch samples, and it writes its clock and breakpoints out over the run,
+       because the repeating sources lost some rising edges' breakpoints and y flipped there. The
+       start-up bench sweeps its supply in 10 mV steps. The budget is not met and stands in
        ``signoff/pending``
      - ``.ci/run`` prints its CPU minutes beside its wall time; the rows decisions and
        held_decisions of ``signoff/modulator.toml`` count the dc runs' decisions against an input
