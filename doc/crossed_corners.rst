@@ -54,6 +54,11 @@ The figures below were printed by ``make crossed`` on 2026-12-21, on the sources
 with the drawn cells extracted (``make layout``), in 18 minutes of wall time and 114 CPU minutes on
 eight cores. Startup, the OTA figures and settle are the worst over the bench's cases; wake is the
 worst of its three releases; dc is the worse of two 64-clock runs, at 0 and +0.5 of full scale.
+Two benches of that commit differ from the present ones: settle measured the first half-scale step,
+two clocked periods after run (within 0.2 ns of the step ten periods after at the three locked
+corners and temperatures), where the design review asks for ten periods first and the bench now
+has them; and the wake bench's second release had four periods to find its reference step in,
+where it now has five.
 
 .. list-table::
    :header-rows: 1

@@ -332,6 +332,12 @@ Cheaper steps in the dc bench
    decision and from 12 to 26 ns through p2 and p2d took 6 to 9% fewer iterations, but were judged
    against runs that still had the flips above. An XSPICE triangle oscillator that was to cap the
    step through temporary breakpoints took 662 points a clock against 195. None is used.
+   Measured in CPU time in 64-clock runs, bypass took 20% less, but at the fast corner two runs
+   each took a decision against an input beyond 5 mV, and at tt v2 drifted 0.6 mV a side from a run
+   at reltol = 1e-4 within five clocks. trtol = 40 with chgtol = 1e-13 took 16% fewer iterations,
+   but v2 drifted steadily to 0.54 mV a side from the reltol = 1e-4 run in 12 clocks, where the
+   present bench stayed within 0.09 mV. Neither is used. Device evaluation is 74% of a dc run's
+   time (587 transistors, 1.8 ms a Newton iteration on an idle core).
 
 Maximum step of the start-up bench
    A 3 ns maximum step moved the release figure at ff, 85 C from 34.72 to 31.84 ns, and 4 and 5 ns
@@ -361,3 +367,18 @@ Bench circuits listed as cells of the drawn block's configuration
    Listing the phase generator, bias core and comparator with no layout in the configuration of
    the drawn first integrator failed its settle row as "has no layout yet", although those blocks
    only drive the bench. They are included as plain subcircuits in that configuration.
+
+Settle warm-up cut below the design review's ten periods
+   Measuring the first half-scale step, two clocked periods after run, gave settle times within
+   0.2 ns of the step ten periods after at the three corners and temperatures, for about half the
+   run. The cut was judged by that figure alone, while the design review's fix for its finding 15
+   asks for at least ten clocked periods before the measured step. The bench keeps the ten.
+
+Wake bench's reference window
+   The wake bench took its reference step at least 8 periods after the first integration, so each
+   run lasted 8.3 us. In the wake runs at tt the y = 1 steps 5 and 8 periods after the first differed
+   by 0.015 to 0.017% and neither by more than that from the first, so the search now starts 4
+   periods after it and the runs last 6.8 us. A first cut gave the second release only four periods
+   to search, which the note on the wake reference above shows to be marginal at x = -0.5; each
+   release now has five. A 5 ns step limit in place of 2 ns moved wake by up to 7 ns earlier and is
+   not used.

@@ -34,7 +34,7 @@ function (1 - z^-1)^2.
 
 The first integrator (its OTA amplifier, CMFB network, bias branch, switches, DAC selects and the
 common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. In
-`bash .ci/run` on a clean clone of commit 7b4dea9 (2026-12-21), `signoff run
+`bash .ci/run` on a clean clone of commit c9723af (2026-12-21), `signoff run
 signoff/integrator1.toml` passed DRC in KLayout and in Magic's full rules, LVS and extraction, met
 the settle row on the extracted block and caught the planted lost via (SIGNOFF PASS). In the same
 run `signoff run signoff/modulator.toml` simulated the drawn cells from their extracted layouts
@@ -52,7 +52,7 @@ below).
 | phase margin, holding | at least 55 deg | tt, slow, fast | 63.0, 64.8, 61.2 deg | 60.0, 61.4, 58.7 deg |
 | CMFB phase margin | at least 45 deg | tt, slow, fast | 80.9, 82.0, 80.2 deg | 79.3, 80.1, 78.9 deg |
 | OTA linear range a side (own row) | at least 0.33 V | tt, slow, fast | | 0.449, 0.345, 0.458 V (0.342 V at ff, 1.62 V, 85 C) |
-| ones-density error, 256 clocks | at most 0.02 | tt, slow, fast | | 0.004, 0, 0 (mismatch samples at tt: at most 0.016) |
+| ones-density error, 256 clocks | at most 0.02 | tt, slow, fast | | 0, 0, 0 (mismatch samples at tt: at most 0.016) |
 | wake, release to the first integration settled | at most 2 us | tt, slow, fast | | 1.89, 1.92, 1.86 us |
 | reference start-up | at most 500 ns | tt, slow, fast | | 166.4, 284.1, 203.5 ns |
 | supply current while converting | at most 120 uA | tt | 77.9 uA | 83.6 uA |
@@ -64,14 +64,14 @@ supply, on 2026-12-21 on the sources of that commit. The other rows below the CM
 run on the schematic of these sources.
 
 Run rises at the third rising edge after a release of pd, so the wake time depends on where in the
-clock the release falls. The wake bench releases 20 ns before a rising edge (1.42 to 1.46 us), 20 ns
+clock the release falls. The wake bench releases 20 ns before a rising edge (1.39 to 1.46 us), 20 ns
 after one, which gives the latest run (1.85 to 1.92 us), and 20 ns before a falling edge (1.64 to
-1.71 us). In every case the first integration ends within 0.015% of the same step taken later in
-the run. The dc runs took no decision against the comparator's input beyond 5 mV in the nominal runs
-(the row decisions), and y never left a decision before the next one (the row held_decisions). In
-two of the five mismatch samples the dc runs took 2 to 7 decisions against inputs of up to 9.8 mV,
-which a comparator offset in those samples could explain (the offset of those samples was not
-measured). The area of the drawn first integrator is 103,510 um^2 (OTA amplifier 11,903, CMFB
+1.71 us). In every case the first integration ends within 0.007% of the same step taken at least
+four periods later in the run. The dc runs took no decision against the comparator's input beyond
+5 mV in the nominal runs (the row decisions), and y never left a decision before the next one (the
+row held_decisions). In two of the five mismatch samples the dc runs took 2 to 8 decisions against
+inputs of up to 10.0 mV, which a comparator offset in those samples could explain (the offset of
+those samples was not measured). The area of the drawn first integrator is 103,510 um^2 (OTA amplifier 11,903, CMFB
 network 867, bias branch 4,339).
 
 ![Drawn first integrator](doc/fosca_integrator1.png)
@@ -86,21 +86,25 @@ against the 60 deg aimed at.
 The crossings of supply, temperature and process that the locked corners leave out are run by
 `make crossed` and recorded in doc/crossed_corners.rst. At ff, 1.62 V, 85 C the drawn OTA's linear
 range was 0.327 V a side, under the project's 0.33 V. That crossing is kept as the row
-linear_range_ff_low_supply, which gave 0.342 V in the CI run above. The rows of the model, its
+linear_range_ff_low_supply, which gave 0.342 V in the CI run above. In `make crossed` on the
+sources of commit e5595e1 every block worked and met its limits at every crossing, with the drawn
+cells extracted. The rows of the model, its
 agreement with the transistors, the decimator and its flow, and the datasheet are not built yet.
 They stand in signoff/pending with the other unmet items.
 
 ### Run time
 
-In `bash .ci/run` on a clean clone of commit 7b4dea9 (2026-12-21, eight cores, twelve simulations of
-the modulator and two of the drawn block at once) the whole run took 129 minutes of wall time and
-952 CPU minutes, far over the 200 that a two-core machine allows within CI's 120 minutes; this
-stands in signoff/pending with the attempts made. The 24 dc runs took 22.1 to 25.2 CPU minutes each
-(253,000 to 272,000 Newton iterations with the breakpoints that the comparator needs,
-doc/failures.rst, Modulator and Test benches). Since that run the benches are listed in
-``signoff/modulator.toml`` in order of their cost a run (wake moved ahead of settle and ota_ac, range
-ahead of supply), so that the short ones fill the end of the run; no whole CI has run with that
-order.
+In `bash .ci/run` on a clean clone of commit c9723af (2026-12-21, eight cores, twelve simulations of
+the modulator and two of the drawn block at once) the whole run took 55 minutes of wall time and 426
+CPU minutes, over the 200 that a two-core machine allows within CI's 120 minutes; this stands in
+signoff/pending with the analysis and the attempts made. The 24 dc runs took 10.3 to 13.2 CPU
+minutes each (252,000 to 272,000 Newton iterations with the breakpoints that the comparator needs,
+doc/failures.rst, Modulator and Test benches), 280 CPU minutes in all. The run on commit 7b4dea9
+took 129 minutes and 952 CPU minutes with the same dc runs at 22.1 to 25.2 CPU minutes each: a
+64-clock dc run takes about 2.1 CPU minutes on an idle core of this machine and 2.6 to 2.9 with eight
+at once, so a run's CPU time moves with the machine's load by a factor of two or more. Since that
+run the wake bench takes its reference step from four periods after the first integration, not
+eight, in 6.8 us runs in place of 8.3 us.
 
 ## Set-up and use
 
