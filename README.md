@@ -60,8 +60,9 @@ below).
 Each figure is the worst (for settle, the range) over -40, 27 and 85 C at that corner. The
 extracted figures come from the CI run above. The schematic figures come from `signoff sim
 signoff/modulator.toml BENCH --schematic --corner tt,slow,fast` for settle and ota_ac, and at tt for
-supply, on 2026-12-21 on the sources of that commit. The other rows below the CMFB margin were not
-run on the schematic of these sources.
+supply, on 2026-12-21 on the sources of commit 7b4dea9, whose circuits and settle, ota_ac and supply
+benches are those of commit c9723af. The other rows below the CMFB margin were not run on the
+schematic of these sources.
 
 Run rises at the third rising edge after a release of pd, so the wake time depends on where in the
 clock the release falls. The wake bench releases 20 ns before a rising edge (1.39 to 1.46 us), 20 ns
