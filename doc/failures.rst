@@ -337,7 +337,12 @@ Cheaper steps in the dc bench
    at reltol = 1e-4 within five clocks. trtol = 40 with chgtol = 1e-13 took 16% fewer iterations,
    but v2 drifted steadily to 0.54 mV a side from the reltol = 1e-4 run in 12 clocks, where the
    present bench stayed within 0.09 mV. Neither is used. Device evaluation is 74% of a dc run's
-   time (587 transistors, 1.8 ms a Newton iteration on an idle core).
+   time (587 transistors, 1.8 ms a Newton iteration on an idle core). In one 64-clock run at tt,
+   +0.5 of full scale, leaving out the breakpoints through the decision took 34% fewer iterations
+   and gave 6 decisions against inputs beyond 5 mV and a flip of y; leaving out those after the
+   rising edge took 5% fewer and gave a flip of y; leaving out those from 8 to 30 ns through p2 and
+   p2d took 15% fewer with no wrong decision in that run, but with them only 4 ns apart a mismatch
+   sample decided against its input (Breakpoints 4 ns apart through p2 and p2d, above).
 
 Maximum step of the start-up bench
    A 3 ns maximum step moved the release figure at ff, 85 C from 34.72 to 31.84 ns, and 4 and 5 ns
