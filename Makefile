@@ -1,6 +1,6 @@
 CONFIG := signoff/modulator.toml
 
-.PHONY: all setup test budget tt timing layout crossed signoff ci clean
+.PHONY: all setup test budget tt timing layout crossed flow signoff ci clean
 
 all: test budget
 
@@ -48,6 +48,10 @@ CROSSINGS := ss_high_cold,ss_low_hot,ff_low_hot,ff_low_cold,ss_rc_low,ff_rc_high
 crossed:
 	signoff sim crossed/crossed.toml startup ota_ac range settle comparator phase_gen wake --corner $(CROSSINGS) --out build/crossed/blocks
 	DC_CLOCKS=64 signoff sim crossed/crossed.toml dc --corner $(CROSSINGS) --at dc=0,0.5 --out build/crossed/dc
+
+# the decimator through the stock OpenROAD flow, into build/flow
+flow:
+	python3 benches/flow.py
 
 signoff: layout
 	signoff run $(CONFIG)
