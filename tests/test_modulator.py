@@ -130,9 +130,10 @@ def test_clipping_at_a_fifth_of_a_volt_lowers_the_peak():
     inputs = np.linspace(-2e-4, 2e-4, 41)
     clipped = {"input_v": list(inputs), "output_v": list(0.4 * np.tanh(1e4 * inputs / 0.4))}
     parameters = with_changes(modulator.ideal(), ota1=clipped, ota2=clipped)
-    ideal_peak, _ = modulator.peak(modulator.ideal(), noise=False)
+    # the ideal peak is at least its SNDR at -4.25 dBFS, so one record of it is enough
+    ideal_sndr = modulator.sweep(modulator.ideal(), [-4.25], noise=False)[0]
     clipped_peak, _ = modulator.peak(parameters, noise=False)
-    assert clipped_peak < ideal_peak - 3.0
+    assert clipped_peak < ideal_sndr - 3.0
 
 
 def test_a_bad_parameter_fails():
