@@ -55,10 +55,14 @@ module fosca_decimator #(
   assign decimate = run && (count == '1);
 
   // combs at the output rate
+  // The combs take the third integrator's next value. Its present value lags the newest sample
+  // by three clocks, which put the sample before run's rise into the third word's window.
+  logic [WIDTH-1:0] integ3_next;
   logic [WIDTH-1:0] delay1, delay2, delay3;
   logic [WIDTH-1:0] comb1, comb2, comb3;
 
-  assign comb1 = integ3 - delay1;
+  assign integ3_next = integ3 + integ2;
+  assign comb1 = integ3_next - delay1;
   assign comb2 = comb1 - delay2;
   assign comb3 = comb2 - delay3;
 
@@ -88,7 +92,7 @@ module fosca_decimator #(
       strobe <= decimate;
       first  <= 1'b0;
       if (decimate) begin
-        delay1 <= integ3;
+        delay1 <= integ3_next;
         delay2 <= comb1;
         delay3 <= comb2;
         word   <= comb3;
