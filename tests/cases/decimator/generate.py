@@ -51,9 +51,9 @@ def cases():
     yield "wake", "run falls and rises again: 700, 300, 384 and 1000 clocks high", wake
 
 
-def main():
+def main(folder=FOLDER):
     for name, title, (run, y) in cases():
-        decimator.write_case(FOLDER / f"{name}.txt", run, y, title)
+        decimator.write_case(Path(folder) / f"{name}.txt", run, y, title)
 
 
 if __name__ == "__main__":
