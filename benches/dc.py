@@ -6,6 +6,8 @@ phases (settled) and at any time (peak), its largest wrong-way kick within a pha
 (an analog figure that shows mismatch acting), the decisions taken against the comparator's input
 beyond 5 mV (the simulator's, measure/decisions.py) and the largest such input, how often y left
 its decision before the next one (y_flips), and the run's transient iterations and CPU minutes.
+In a nominal run it also prints model_error, the input estimated from the mean of the bits against
+the behavioural model's estimate at the same corner and input, in units of full scale.
 """
 
 import os
@@ -21,6 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import decisions, density, swing, waveform  # noqa: E402
+from model import blocks, modulator  # noqa: E402
 
 PERIOD = 500e-9
 HIGH = 249e-9
@@ -171,8 +174,25 @@ def main():
     held_to = instants[1:] - SAMPLE_DELAY + DECIDE_DELAY
     print(f"y_flips = {decisions.flips(time, waveform.column(table, 'y'), vdd / 2, instants[:-1], held_to)}")
     print(f"iterations = {iterations[-1]}")
+
+    # Model half, nominal runs only. The model runs without noise, as the transistors do in a
+    # transient, and with the OTA's curve from the range bench at this corner. Comparator
+    # thresholds and a settling gain error are left out: the loop shapes a threshold twice and
+    # the error scales input and reference alike (both pass Cs1), so neither moves a DC estimate.
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not re.search(r"^\.param MC_MM_SWITCH=1\b", header.read_text(), flags=re.MULTILINE):
+        found = blocks.measure(folder / "model", header, os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]),
+                               settling=False, comparator=False, noise=False)
+        estimate = modulator.dc_estimate(dc, modulator.Parameters.from_mapping(found), clocks=len(bits))
+        measured = 2 * float(np.mean(bits)) - 1
+        print(f"transistor_estimate = {waveform.fmt(measured)}")
+        print(f"model_estimate = {waveform.fmt(estimate)}")
+        print(f"model_error = {waveform.fmt(abs(measured - estimate))}")
     print(f"cpu_minutes = {waveform.fmt(resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (blocks.BadRun, waveform.BadTable, modulator.BadParameters) as error:
+        sys.exit(f"dc: {error}")

@@ -24,7 +24,7 @@ FIRST_RATIO = loop.A1  # Cs1 / Ci1
 SECOND_RATIO = loop.A2  # Cs2 / Ci2
 DAC_RATIO = loop.B2  # Cdac2 / Ci2
 
-# the tables reach this far past the measured curve, in full scale, along the end slopes
+# the tables reach this far past the measured curve, in full scale
 REACH = 1e6
 
 KEYS = ("temp_c", "ota1", "ota2", "settle_error", "threshold_after_one_v", "threshold_after_zero_v", "ota_noise_v")
@@ -96,8 +96,9 @@ class Parameters:
         found["ota2"] = _curve(mapping, "ota2")
         if found["temp_c"] <= -budget.KELVIN:
             raise BadParameters("temp_c below absolute zero")
-        if not 0 <= found["settle_error"] < 1:
-            raise BadParameters("settle_error must lie in [0, 1)")
+        # negative for a first integration that passes its final value
+        if not -1 < found["settle_error"] < 1:
+            raise BadParameters("settle_error must lie in (-1, 1)")
         if found["ota_noise_v"] < 0:
             raise BadParameters("ota_noise_v is negative")
         return cls(**found)
@@ -128,13 +129,18 @@ def example():
     })
 
 
-def _extended(xp, fp):
-    """Knots with one more at each end along the end slopes, so np.interp extrapolates linearly."""
-    low = (fp[1] - fp[0]) / (xp[1] - xp[0])
-    high = (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
-    xp = np.concatenate(([xp[0] - REACH], xp, [xp[-1] + REACH]))
-    fp = np.concatenate(([fp[0] - low * REACH], fp, [fp[-1] + high * REACH]))
-    return xp, fp
+def _beyond(outputs, inputs):
+    """The curve with one more point at each end, REACH away, for np.interp to run to.
+
+    Past the sweep the amplifier is taken to have at most unity gain, so that it clips there
+    unless the sweep itself showed more. A sweep that stopped short of the swing, as a weak
+    amplifier's does, then costs what a clipped one would rather than passing as linear.
+    """
+    low = max((inputs[1] - inputs[0]) / (outputs[1] - outputs[0]), 1.0)
+    high = max((inputs[-1] - inputs[-2]) / (outputs[-1] - outputs[-2]), 1.0)
+    outputs = np.concatenate(([outputs[0] - REACH], outputs, [outputs[-1] + REACH]))
+    inputs = np.concatenate(([inputs[0] - low * REACH], inputs, [inputs[-1] + high * REACH]))
+    return outputs, inputs
 
 
 class Integrator:
@@ -150,10 +156,11 @@ class Integrator:
         inputs = np.asarray(curve[0]) / loop.REFERENCE_V
         outputs = np.asarray(curve[1]) / loop.REFERENCE_V
         self.k = k
-        self.need = _extended(outputs, inputs)
+        outputs, inputs = _beyond(outputs, inputs)
+        self.need = (outputs, inputs)
         # v' + k g(v') is piecewise linear and rising in v', so its inverse is a table too; it is
         # kept as g(v') against the sum, so that an ideal amplifier gives v' = sum - k * 0 exactly
-        self.solve = _extended(outputs + k * inputs, inputs)
+        self.solve = (outputs + k * inputs, inputs)
 
     def step(self, v, charge):
         total = v + np.interp(v, *self.need) + charge

@@ -154,3 +154,16 @@ def test_a_bad_parameter_fails():
     for mapping in bad:
         with pytest.raises(modulator.BadParameters):
             modulator.Parameters.from_mapping(mapping)
+
+
+def test_an_amplifier_past_its_sweep_has_at_most_unity_gain():
+    # gain 100 measured only to 0.05 V a side
+    curve = (tuple(np.linspace(-1e-3, 1e-3, 5)), tuple(np.linspace(-0.1, 0.1, 5)))
+    integrator = modulator.Integrator(curve, 1 + modulator.FIRST_RATIO)
+    inside = integrator.step(np.array([0.0]), np.array([0.05]))[0]
+    beyond = integrator.step(np.array([0.0]), np.array([0.5]))[0]
+    # inside the sweep the gain of 100 holds, v' (1 + k / 100) = 0.05
+    assert inside == pytest.approx(0.05 / (1 + 1.25 / 100), rel=1e-6)
+    # past it, v' = end + (0.5 - end - k g_end) / (1 + k) with unity gain
+    end = 0.1 / 0.9
+    assert beyond == pytest.approx(end + (0.5 - end - 1.25 * 1e-3 / 0.9) / 2.25, rel=1e-6)
