@@ -1,8 +1,8 @@
-average supply current of the converting modulator
+average supply current of the converting modulator, and its current in power-down
 .include ../spice/fosca_modulator.spice
 
 .param x=0.3
-.param period=500n high=249n edge=1n release=300n
+.param period=500n high=249n edge=1n release=300n sleep=8u
 
 vdd vdd 0 {vdd}
 
@@ -23,7 +23,7 @@ rinn inns inn 200
 
 vclk clks 0 pulse(0 {vdd} 0 {edge} {edge} {high} {period})
 rclk clks clk 100
-vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
+vpd pds 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0 {sleep} 0 {sleep + edge} {vdd})
 rpd pds pd 100
 
 xmod vdd 0 clk pd inp inn refp refn vcm y run fosca_modulator
@@ -31,13 +31,13 @@ cy y 0 50f
 crun run 0 50f
 
 .options method=gear klu
-.save i(vdd) v(run) v(clk)
-.tran 0.1n 8u 0 2n
+.save i(vdd) v(run) v(clk) v(pd)
+.tran 0.1n 9.1u 0 2n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata supply.txt i(vdd) v(run) v(clk)
+wrdata supply.txt i(vdd) v(run) v(clk) v(pd)
 .endc
 .end

@@ -42,3 +42,27 @@ def test_too_few_periods_fail():
 def test_main_needs_its_table(tmp_path):
     with pytest.raises(BadTable):
         supply.main(tmp_path)
+
+
+def test_window_ends_before_power_down():
+    time, current, run, clock = record(stop=12e-6)
+    # a tenfold current after 8 us, where pd rises, stays out of the average
+    current = np.where(time >= 8e-6, 10 * current, current)
+    assert supply.average_current(time, current, run, clock, 0.9, until=8e-6) == pytest.approx(60e-6, rel=1e-3)
+    # without it, the last ten periods (6.5 to 11.5 us) take in 3.5 us of the tenfold current
+    assert supply.average_current(time, current, run, clock, 0.9) == pytest.approx((1.5 * 60e-6 + 3.5 * 600e-6) / 5, rel=1e-3)
+
+
+def test_power_down_current_one_microsecond_after_pd_rises():
+    time = np.arange(0, 12e-6, 1e-9)
+    # 60 uA converting, 2 uA falling to 20 nA with a 100 ns time constant after pd rises at 8 us
+    current = -np.where(time < 8e-6, 60e-6, 20e-9 + 2e-6 * np.exp(-(time - 8e-6) / 100e-9))
+    expected = 20e-9 + 2e-6 * np.exp(-10) * np.sinh(0.5) / 0.5
+    assert supply.powerdown_current(time, current, 8e-6) == pytest.approx(expected, rel=1e-3)
+    assert supply.powerdown_current(time, current, 8e-6, after=0.5e-6) > 1.5 * expected
+
+
+def test_power_down_current_needs_the_table_to_reach_it():
+    time = np.arange(0, 8.5e-6, 1e-9)
+    with pytest.raises(BadTable):
+        supply.powerdown_current(time, -np.full(len(time), 1e-6), 8e-6)
