@@ -32,7 +32,7 @@ crun run 0 50f
 
 .options method=gear klu
 .save i(vdd) v(run) v(clk) v(pd)
-.tran 0.1n 9.1u 0 2n
+.tran 0.1n 9.3u 0 2n
 
 .control
 set wr_singlescale

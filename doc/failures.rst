@@ -387,3 +387,27 @@ Wake bench's reference window
    to search, which the note on the wake reference above shows to be marginal at x = -0.5; each
    release now has five. A 5 ns step limit in place of 2 ns moved wake by up to 7 ns earlier and is
    not used.
+
+dc bench simulated the schematic first integrator
+   The dc bench, a command, names the blocks that its netlist holds. Its list had only the leaf
+   cells, so the netlist held the drawn OTA, CMFB network and bias branch from their extracted
+   layouts, but the first integrator's switches, capacitors and wiring came from its schematic
+   through spice/fosca_modulator.spice. The deck benches (settle, wake, supply) had the extracted
+   block, because signoff supplies the cells that a deck instantiates. fosca_integrator1 is now in
+   the dc bench's list. The netlist is included ahead of the modulator, and ngspice keeps the first
+   definition of a subcircuit and ignores a later one with a warning, which the run log shows for
+   fosca_integrator1. A 16-clock run at tt, +0.5 of full scale, took 19,694 Newton iterations
+   against 19,752 with the schematic block.
+
+Every point of the range bench's sweep falls back on gmin stepping
+   Each of the 401 points of the range bench's DC sweep, and each point of a sweep of vcm alone,
+   needs dynamic gmin stepping, about 0.12 s a point. itl2 = 500, rshunt of 1e9 to 1e12 and linear
+   controlled sources in place of the behavioural ones left every point stepping. The cause is not
+   found and the sweep is kept.
+
+Weak amplifier taken as linear past its sweep
+   With the NMOS cascode gate on vbn the range bench's sweep of +-1 mV reached only 0.07 V a side
+   at 42.8 dB, and the model, which extended the curve along its end slopes, took the amplifier
+   as linear to any swing. Past the sweep the model now gives the amplifier at most unity gain,
+   so a curve that stops short of the swing clips where it stops. A healthy OTA's sweep runs deep
+   into clipping, where this changes nothing.

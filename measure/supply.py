@@ -16,8 +16,9 @@ from measure.waveform import BadTable
 
 PERIODS = 10
 SLEEP = 1e-6
-# the power-down current is averaged over this span about its instant
-SPAN = 100e-9
+# The power-down current is averaged over one clock period about its instant, because the
+# bench's clock keeps running and its edges couple into the supply.
+SPAN = 500e-9
 
 
 def average_current(time, current, run, clock, level, periods=PERIODS, until=None):

@@ -58,8 +58,15 @@ def test_power_down_current_one_microsecond_after_pd_rises():
     # 60 uA converting, 2 uA falling to 20 nA with a 100 ns time constant after pd rises at 8 us
     current = -np.where(time < 8e-6, 60e-6, 20e-9 + 2e-6 * np.exp(-(time - 8e-6) / 100e-9))
     expected = 20e-9 + 2e-6 * np.exp(-10) * np.sinh(0.5) / 0.5
-    assert supply.powerdown_current(time, current, 8e-6) == pytest.approx(expected, rel=1e-3)
-    assert supply.powerdown_current(time, current, 8e-6, after=0.5e-6) > 1.5 * expected
+    assert supply.powerdown_current(time, current, 8e-6, span=100e-9) == pytest.approx(expected, rel=1e-3)
+    assert supply.powerdown_current(time, current, 8e-6, after=0.5e-6, span=100e-9) > 1.5 * expected
+
+
+def test_power_down_current_over_a_clock_period_takes_in_its_edges():
+    time = np.arange(0, 10e-6, 1e-9)
+    # 10 nA with a 5 ns pulse of 1 uA at each rising clock edge: 20 nA over a period
+    current = -np.where((time % PERIOD) < 5e-9, 1e-6 + 10e-9, 10e-9)
+    assert supply.powerdown_current(time, current, 8e-6) == pytest.approx(20e-9, rel=0.05)
 
 
 def test_power_down_current_needs_the_table_to_reach_it():
