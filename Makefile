@@ -1,6 +1,6 @@
 CONFIG := signoff/modulator.toml
 
-.PHONY: all setup test budget tt timing layout crossed flow signoff ci clean
+.PHONY: all setup test budget tt timing layout crossed flow plots signoff ci clean
 
 all: test budget
 
@@ -52,6 +52,12 @@ crossed:
 # the decimator through the stock OpenROAD flow, into build/flow
 flow:
 	python3 benches/flow.py
+
+# the datasheet's curves, from the run folders of a signoff run (or RUNS=OUT/spec of a signoff sim)
+RUNS ?= build/signoff/modulator/spec
+
+plots:
+	python3 doc/plots.py $(RUNS)
 
 signoff: layout
 	signoff run $(CONFIG)
