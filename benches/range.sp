@@ -3,8 +3,6 @@ linear output range of the integrators' ota at full bias
 * The ota runs open loop with its output common mode closed at DC by a bench sense through
 * 1 GOhm, and a differential input is swept. The post finds where the incremental gain falls
 * to half its value at the centre, and reads the gain at fixed output levels for the model.
-* At the centre a .noise run gives the input-referred noise in the band, the model's estimate
-* of the ota's noise (devices are silent in a transient, so no clocked figure exists).
 
 vdd vdd 0 {vdd}
 vvcm vcms 0 0.9
@@ -16,7 +14,7 @@ xbias vdd 0 iref 0 vdd vbn vbp vcasn vcasp vrep en enb fosca_bias_branch
 xota vdd 0 inp inn outp outn cmfb vcm 0 vdd vdd 0 0 vdd vbn vbp vcasn vcasp vrep en enb fosca_ota
 
 * summing nodes driven about vcm
-vdiff diff 0 0 ac 1
+vdiff diff 0 0
 binp inp 0 v = v(vcm) + v(diff)/2
 binn inn 0 v = v(vcm) - v(diff)/2
 
@@ -34,13 +32,5 @@ dc vdiff -1m 1m 5u
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
 wrdata range.txt vout vocm
-
-* input noise at the zero-output point, 30 Hz to 7.8 kHz
-meas dc centre find v(diff) when vout=0
-alter vdiff dc = $&centre
-noise v(outp, outn) vdiff dec 20 30 7812.5
-setplot noise2
-let noise_uv = 1e6 * inoise_total
-echo "ota_noise_estimate_uv = $&noise_uv"
 .endc
 .end

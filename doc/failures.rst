@@ -406,8 +406,16 @@ Every point of the range bench's sweep falls back on gmin stepping
    found and the sweep is kept.
 
 Weak amplifier taken as linear past its sweep
-   With the NMOS cascode gate on vbn the range bench's sweep of +-1 mV reached only 0.07 V a side
-   at 42.8 dB, and the model, which extended the curve along its end slopes, took the amplifier
-   as linear to any swing. Past the sweep the model now gives the amplifier at most unity gain,
-   so a curve that stops short of the swing clips where it stops. A healthy OTA's sweep runs deep
-   into clipping, where this changes nothing.
+   With an NMOS cascode gate on vbn the sweep of +-1 mV reached only 0.07 V a side at 43 dB, and
+   the model, which extended each curve along its end slopes, took the amplifier as linear to any
+   swing. Past the sweep the model now gives the amplifier at most unity gain, so a curve that
+   stops short of the swing clips where it stops. A healthy OTA's sweep runs deep into clipping,
+   where this changes nothing.
+
+A slip in the drawn block's schematic voids its extracted netlist
+   A planted cascode-bias slip in spice/fosca_ota.spice, which the drawn first integrator's
+   schematic includes, made signoff reject build/merged/fosca_integrator1.spice as no extraction
+   of that schematic, so the model row gave no value rather than a low one. The model now takes
+   each OTA's curve in place, from its own integrator (benches/ota_curves.sp), and the planted
+   slip sits in the second integrator, which is not drawn. The in-place sweep needs gmin stepping
+   at 8 of 201 points, where the range bench needs it at all of them.

@@ -63,15 +63,12 @@ def printed(text, name):
     return value
 
 
-def ota_curve(folder):
-    """The range bench's sweep, differential input against differential output in volts.
+def rising_run(inputs, outputs):
+    """The run of points about the centre over which the output rises, as a model curve.
 
-    Only the run of points about the centre over which the output rises is kept. Deep in clipping
-    the output can stall or step back by the simulator's tolerance, which no amplifier does.
+    Deep in clipping the output can stall or step back by the simulator's tolerance, which no
+    amplifier does, so those points are left out.
     """
-    table = waveform.read(Path(folder) / "range.txt")
-    inputs = next(iter(table.values()))
-    outputs = waveform.column(table, "vout")
     centre = int(np.argmin(np.abs(inputs)))
     rising = np.diff(outputs) > 0
     low = centre
@@ -83,6 +80,13 @@ def ota_curve(folder):
     if high - low < 4:
         raise BadTable("the output rises over fewer than five points about the centre")
     return {"input_v": list(inputs[low:high + 1]), "output_v": list(outputs[low:high + 1])}
+
+
+def ota_curves(folder):
+    """Both otas' sweeps from the ota_curves bench, differential input against output in volts."""
+    table = waveform.read(Path(folder) / "ota_curves.txt")
+    inputs = next(iter(table.values()))
+    return tuple(rising_run(inputs, waveform.column(table, name)) for name in ("out1", "out2"))
 
 
 def settle_error(folder, integration=INTEGRATION):
@@ -112,15 +116,14 @@ def thresholds(text):
 
 
 def measure(folder, header, netlist, temp_c, settling=True, comparator=True, noise=True):
-    """The model's parameters at one corner, from the range, settle and comparator benches.
+    """The model's parameters at one corner, from the ota_curves, settle and comparator benches.
 
-    Both integrators use the same OTA with the same bias branch, so the range bench's one curve
-    serves both. A figure left out is taken as ideal.
+    A figure left out is taken as ideal.
     """
-    where, text = simulate("range", folder, header, netlist)
-    curve = ota_curve(where)
+    where, text = simulate("ota_curves", folder, header, netlist)
+    first, second = ota_curves(where)
     found = {
-        "temp_c": float(temp_c), "ota1": curve, "ota2": curve, "settle_error": 0.0,
+        "temp_c": float(temp_c), "ota1": first, "ota2": second, "settle_error": 0.0,
         "threshold_after_one_v": 0.0, "threshold_after_zero_v": 0.0, "ota_noise_v": 0.0,
     }
     if noise:

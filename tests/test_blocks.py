@@ -50,24 +50,35 @@ def test_settle_error_needs_its_table(tmp_path):
         blocks.settle_error(tmp_path)
 
 
-def test_ota_curve_keeps_the_rising_run_about_the_centre(tmp_path):
+def test_ota_curves_keep_the_rising_run_about_the_centre(tmp_path):
     inputs = np.linspace(-1e-3, 1e-3, 41)
-    outputs = np.tanh(2500 * inputs)
+    first = np.tanh(2500 * inputs)
     # stalls deep in clipping on both sides
-    outputs[:3] = outputs[3]
-    outputs[-2:] = outputs[-3] - 1e-9
-    write_table(tmp_path / "range.txt", {"v-sweep": inputs, "vout": outputs, "vocm": np.full(41, 0.9)})
-    curve = blocks.ota_curve(tmp_path)
-    assert curve["input_v"][0] == pytest.approx(inputs[3])
-    assert curve["input_v"][-1] == pytest.approx(inputs[-3])
-    assert np.all(np.diff(curve["output_v"]) > 0)
+    first[:3] = first[3]
+    first[-2:] = first[-3] - 1e-9
+    second = 0.5 * np.tanh(1000 * inputs)
+    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": first, "out2": second})
+    one, two = blocks.ota_curves(tmp_path)
+    assert one["input_v"][0] == pytest.approx(inputs[3])
+    assert one["input_v"][-1] == pytest.approx(inputs[-3])
+    assert np.all(np.diff(one["output_v"]) > 0)
+    # the second curve is whole and stays the second
+    assert len(two["input_v"]) == 41
+    assert max(two["output_v"]) == pytest.approx(0.5 * np.tanh(1.0))
 
 
-def test_ota_curve_fails_without_a_rising_centre(tmp_path):
+def test_ota_curves_fail_without_a_rising_centre(tmp_path):
     inputs = np.linspace(-1e-3, 1e-3, 41)
-    write_table(tmp_path / "range.txt", {"v-sweep": inputs, "vout": np.zeros(41), "vocm": np.full(41, 0.9)})
+    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs), "out2": np.zeros(41)})
     with pytest.raises(BadTable):
-        blocks.ota_curve(tmp_path)
+        blocks.ota_curves(tmp_path)
+
+
+def test_ota_curves_need_both_columns(tmp_path):
+    inputs = np.linspace(-1e-3, 1e-3, 41)
+    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs)})
+    with pytest.raises(BadTable):
+        blocks.ota_curves(tmp_path)
 
 
 def test_printed_reads_one_figure():
@@ -94,9 +105,9 @@ def test_thresholds_keep_their_order_and_unit(one, zero):
 
 
 def test_deck_includes_the_corner_ahead_of_the_bench():
-    text = blocks.deck("range", "/corner/header.spice", "/corner/cells.spice")
+    text = blocks.deck("ota_curves", "/corner/header.spice", "/corner/cells.spice")
     lines = text.splitlines()
     assert lines[1] == '.include "/corner/header.spice"'
     assert lines[2] == '.include "/corner/cells.spice"'
     assert "../spice/" not in text
-    assert f".include {blocks.ROOT}/spice/fosca_ota.spice" in text
+    assert f".include {blocks.ROOT}/spice/fosca_integrator1.spice" in text
