@@ -176,7 +176,7 @@ def main():
     print(f"iterations = {iterations[-1]}")
 
     # Model half, nominal runs only. The model runs without noise, as the transistors do in a
-    # transient, and with both otas' curves from the ota_curves bench at this corner. Comparator
+    # transient, and with both otas' curves from the range bench at this corner. Comparator
     # thresholds and a settling gain error are left out: the loop shapes a threshold twice and
     # the error scales input and reference alike (both pass Cs1), so neither moves a DC estimate.
     header = Path(os.environ["SIGNOFF_HEADER"])

@@ -1,7 +1,7 @@
 """Peak SNDR of the behavioural model with the block figures of one corner.
 
 Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP set. Simulates the
-ota_curves, settle and comparator benches at the corner, sweeps a 1007 Hz sine in amplitude through
+range, settle and comparator benches at the corner, sweeps a 1007 Hz sine in amplitude through
 model.modulator, and prints the peak, its amplitude, the integrators' largest outputs a side there,
 and every parameter that the model took. The OTA's noise is an estimate from .noise, and its name
 says so.

@@ -399,12 +399,6 @@ dc bench simulated the schematic first integrator
    fosca_integrator1. A 16-clock run at tt, +0.5 of full scale, took 19,694 Newton iterations
    against 19,752 with the schematic block.
 
-Every point of the range bench's sweep falls back on gmin stepping
-   Each of the 401 points of the range bench's DC sweep, and each point of a sweep of vcm alone,
-   needs dynamic gmin stepping, about 0.12 s a point. itl2 = 500, rshunt of 1e9 to 1e12 and linear
-   controlled sources in place of the behavioural ones left every point stepping. The cause is not
-   found and the sweep is kept.
-
 Weak amplifier taken as linear past its sweep
    With an NMOS cascode gate on vbn the sweep of +-1 mV reached only 0.07 V a side at 43 dB, and
    the model, which extended each curve along its end slopes, took the amplifier as linear to any
@@ -415,7 +409,14 @@ Weak amplifier taken as linear past its sweep
 A slip in the drawn block's schematic voids its extracted netlist
    A planted cascode-bias slip in spice/fosca_ota.spice, which the drawn first integrator's
    schematic includes, made signoff reject build/merged/fosca_integrator1.spice as no extraction
-   of that schematic, so the model row gave no value rather than a low one. The model now takes
-   each OTA's curve in place, from its own integrator (benches/ota_curves.sp), and the planted
-   slip sits in the second integrator, which is not drawn. The in-place sweep needs gmin stepping
-   at 8 of 201 points, where the range bench needs it at all of them.
+   of that schematic, so the model row gave no value rather than a low one. The range bench now
+   sweeps each OTA in place, inside its own integrator, and the model takes both curves from it.
+   The planted slip sits in the second integrator, which is not drawn.
+
+Every point of the range bench's sweep falls back on gmin stepping
+   Each point of the range bench's DC sweep needs dynamic gmin stepping, about 0.12 s a point at
+   tt. itl2 = 500, rshunt of 1e9 to 1e12 and linear controlled sources in place of the behavioural
+   ones left every point stepping. Run without ngbehavior = hsa, the range bench stepped at 4 of
+   its 202 points and took 6.2 s against 2 minutes with it, under the same load. ngspice's start-up
+   file for sign-off sets hsa, in which the kit's models are read, so the bench keeps it and its
+   cost.

@@ -1,9 +1,11 @@
 """Linear output range of an amplifier from a DC sweep of its differential input.
 
 The range ends, on each side, where the incremental gain has fallen to half of its value at the
-centre. As a post, reads range.txt from $SIGNOFF_DIR (the swept input, vout and vocm) and prints
-the range a side (half the differential output) at each end and the smaller of the two, and the
-incremental gain at fixed output levels a side, the lower of the two sides at each.
+centre. As a post, reads range.txt from $SIGNOFF_DIR (the swept input, then out1, out2, cm1 and cm2, each
+ota's differential output and output common mode) and prints, for each ota, the range a side (half
+the differential output) at each end and the smaller of the two, and the incremental gain at fixed
+output levels a side, the lower of the two sides at each. linear_range_v is the smaller of the two
+otas' ranges.
 """
 
 from pathlib import Path
@@ -63,20 +65,22 @@ def level_name(level):
 def main(folder):
     table = waveform.read(Path(folder) / "range.txt")
     vin = next(iter(table.values()))
-    vout = waveform.column(table, "vout")
-    low, high = gain_edges(vin, vout)
-    print(f"range_low_v = {waveform.fmt(-low / 2)}")
-    print(f"range_high_v = {waveform.fmt(high / 2)}")
-    print(f"linear_range_v = {waveform.fmt(min(-low, high) / 2)}")
-    gain, centre = incremental_gain(vin, vout)
-    print(f"gain_centre_db = {waveform.fmt(20 * np.log10(gain[centre]))}")
-
-    for level in LEVELS:
-        value = gain_at_level(vin, vout, level)
-        if value <= 0:
-            raise BadTable(f"the gain at {level:g} V a side is not positive")
-        print(f"{level_name(level)} = {waveform.fmt(20 * np.log10(value))}")
-    print(f"cm_out_v = {waveform.fmt(float(waveform.column(table, 'vocm')[centre]))}")
+    ranges = []
+    for number in (1, 2):
+        vout = waveform.column(table, f"out{number}")
+        low, high = gain_edges(vin, vout)
+        ranges.append(min(-low, high) / 2)
+        print(f"ota{number}_range_low_v = {waveform.fmt(-low / 2)}")
+        print(f"ota{number}_range_high_v = {waveform.fmt(high / 2)}")
+        gain, centre = incremental_gain(vin, vout)
+        print(f"ota{number}_gain_centre_db = {waveform.fmt(20 * np.log10(gain[centre]))}")
+        for level in LEVELS:
+            value = gain_at_level(vin, vout, level)
+            if value <= 0:
+                raise BadTable(f"the gain of ota {number} at {level:g} V a side is not positive")
+            print(f"ota{number}_{level_name(level)} = {waveform.fmt(20 * np.log10(value))}")
+        print(f"ota{number}_cm_out_v = {waveform.fmt(float(waveform.column(table, f'cm{number}')[centre]))}")
+    print(f"linear_range_v = {waveform.fmt(min(ranges))}")
 
 
 if __name__ == "__main__":

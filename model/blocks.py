@@ -83,8 +83,8 @@ def rising_run(inputs, outputs):
 
 
 def ota_curves(folder):
-    """Both otas' sweeps from the ota_curves bench, differential input against output in volts."""
-    table = waveform.read(Path(folder) / "ota_curves.txt")
+    """Both otas' sweeps from the range bench, differential input against output in volts."""
+    table = waveform.read(Path(folder) / "range.txt")
     inputs = next(iter(table.values()))
     return tuple(rising_run(inputs, waveform.column(table, name)) for name in ("out1", "out2"))
 
@@ -116,11 +116,11 @@ def thresholds(text):
 
 
 def measure(folder, header, netlist, temp_c, settling=True, comparator=True, noise=True):
-    """The model's parameters at one corner, from the ota_curves, settle and comparator benches.
+    """The model's parameters at one corner, from the range, settle and comparator benches.
 
     A figure left out is taken as ideal.
     """
-    where, text = simulate("ota_curves", folder, header, netlist)
+    where, text = simulate("range", folder, header, netlist)
     first, second = ota_curves(where)
     found = {
         "temp_c": float(temp_c), "ota1": first, "ota2": second, "settle_error": 0.0,

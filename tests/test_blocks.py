@@ -57,7 +57,7 @@ def test_ota_curves_keep_the_rising_run_about_the_centre(tmp_path):
     first[:3] = first[3]
     first[-2:] = first[-3] - 1e-9
     second = 0.5 * np.tanh(1000 * inputs)
-    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": first, "out2": second})
+    write_table(tmp_path / "range.txt", {"v-sweep": inputs, "out1": first, "out2": second})
     one, two = blocks.ota_curves(tmp_path)
     assert one["input_v"][0] == pytest.approx(inputs[3])
     assert one["input_v"][-1] == pytest.approx(inputs[-3])
@@ -69,14 +69,14 @@ def test_ota_curves_keep_the_rising_run_about_the_centre(tmp_path):
 
 def test_ota_curves_fail_without_a_rising_centre(tmp_path):
     inputs = np.linspace(-1e-3, 1e-3, 41)
-    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs), "out2": np.zeros(41)})
+    write_table(tmp_path / "range.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs), "out2": np.zeros(41)})
     with pytest.raises(BadTable):
         blocks.ota_curves(tmp_path)
 
 
 def test_ota_curves_need_both_columns(tmp_path):
     inputs = np.linspace(-1e-3, 1e-3, 41)
-    write_table(tmp_path / "ota_curves.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs)})
+    write_table(tmp_path / "range.txt", {"v-sweep": inputs, "out1": np.tanh(2500 * inputs)})
     with pytest.raises(BadTable):
         blocks.ota_curves(tmp_path)
 
@@ -105,7 +105,7 @@ def test_thresholds_keep_their_order_and_unit(one, zero):
 
 
 def test_deck_includes_the_corner_ahead_of_the_bench():
-    text = blocks.deck("ota_curves", "/corner/header.spice", "/corner/cells.spice")
+    text = blocks.deck("range", "/corner/header.spice", "/corner/cells.spice")
     lines = text.splitlines()
     assert lines[1] == '.include "/corner/header.spice"'
     assert lines[2] == '.include "/corner/cells.spice"'

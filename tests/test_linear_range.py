@@ -74,25 +74,45 @@ def test_gain_at_level_out_of_reach_or_inverted_fails():
         linear.gain_at_level(vin, -vout, 0.1)
 
 
-def write_table(folder, vin, vout):
-    rows = "\n".join(f"{a:.9e} {b:.9e} 0.9" for a, b in zip(vin, vout))
-    (folder / "range.txt").write_text(f"v-sweep vout vocm\n{rows}\n")
+def write_table(folder, vin, first, second):
+    rows = "\n".join(f"{a:.9e} {b:.9e} {c:.9e} 0.9 0.9" for a, b, c in zip(vin, first, second))
+    (folder / "range.txt").write_text(f"v-sweep out1 out2 cm1 cm2\n{rows}\n")
 
 
-def test_main_prints_the_gain_curve(tmp_path, capsys):
-    vin, vout = tanh_amplifier(swing=1.0)
-    write_table(tmp_path, vin, vout)
+def test_main_prints_the_gain_curves(tmp_path, capsys):
+    vin, first = tanh_amplifier(swing=1.0)
+    _, second = tanh_amplifier(swing=0.8)
+    write_table(tmp_path, vin, first, second)
     linear.main(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["linear_range_v"]) == pytest.approx(0.5 / np.sqrt(2), rel=0.01)
-    assert float(printed["gain_centre_db"]) == pytest.approx(60.0, abs=0.05)
-    assert float(printed["gain_0v10_db"]) == pytest.approx(20 * np.log10(960.0), abs=0.05)
-    assert float(printed["gain_0v35_db"]) == pytest.approx(20 * np.log10(510.0), abs=0.1)
-    assert [name for name in printed if name.startswith("gain_0v")] == [
-        "gain_0v10_db", "gain_0v20_db", "gain_0v25_db", "gain_0v30_db", "gain_0v35_db"]
+    assert float(printed["ota1_range_high_v"]) == pytest.approx(0.5 / np.sqrt(2), rel=0.01)
+    assert float(printed["ota2_range_high_v"]) == pytest.approx(0.4 / np.sqrt(2), rel=0.01)
+    assert float(printed["ota1_gain_centre_db"]) == pytest.approx(60.0, abs=0.05)
+    assert float(printed["ota1_gain_0v10_db"]) == pytest.approx(20 * np.log10(960.0), abs=0.05)
+    assert float(printed["ota1_gain_0v35_db"]) == pytest.approx(20 * np.log10(510.0), abs=0.1)
+    assert [name for name in printed if name.startswith("ota1_gain_0v")] == [
+        "ota1_gain_0v10_db", "ota1_gain_0v20_db", "ota1_gain_0v25_db", "ota1_gain_0v30_db", "ota1_gain_0v35_db"]
+
+
+@pytest.mark.parametrize("swings", [(1.0, 0.8), (0.8, 1.0)])
+def test_linear_range_is_the_smaller_ota_in_both_orders(tmp_path, capsys, swings):
+    vin, first = tanh_amplifier(swing=swings[0])
+    _, second = tanh_amplifier(swing=swings[1])
+    write_table(tmp_path, vin, first, second)
+    linear.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["linear_range_v"]) == pytest.approx(0.4 / np.sqrt(2), rel=0.01)
 
 
 def test_main_rejects_a_garbled_table(tmp_path):
-    (tmp_path / "range.txt").write_text("v-sweep vout vocm\n0 1 x\n1 2 0.9\n")
+    (tmp_path / "range.txt").write_text("v-sweep out1 out2 cm1 cm2\n0 1 1 x 0.9\n1 2 2 0.9 0.9\n")
+    with pytest.raises(BadTable):
+        linear.main(tmp_path)
+
+
+def test_main_needs_both_otas(tmp_path):
+    vin, first = tanh_amplifier(swing=1.0)
+    rows = "\n".join(f"{a:.9e} {b:.9e} 0.9" for a, b in zip(vin, first))
+    (tmp_path / "range.txt").write_text(f"v-sweep out1 cm1\n{rows}\n")
     with pytest.raises(BadTable):
         linear.main(tmp_path)
