@@ -21,7 +21,9 @@ named and the finding stays open until it lands.
        the 0.32 V that a folded cascode holds at 1.62 V, ss, -40 C.
      - fatal
      - a1 = 0.25 (Ci1 = 2 pF, Cs1 stays 0.5 pF, so kT/C is unchanged)
-     - ``make budget`` prints the ideal swings; the dc bench prints v1_peak_v and v2_peak_v
+     - ``make budget`` prints the ideal swings; the dc bench prints each integrator's settled and
+       peak outputs; the model bench prints v1_peak_v and v2_peak_v at the swept peak at every
+       corner
    * - 2
      - The second integrator samples v1[n+1] within the same period. With its DAC branch at a2 the
        loop's SQNR at -10 dBFS falls from 83.5 to 71.3 dB.
@@ -77,7 +79,8 @@ named and the finding stays open until it lands.
      - One 256-clock dc run costs 8 to 20 CPU minutes, so the 24 dc runs take 36 to 60 minutes.
      - serious
      - delays from kit RC, only the figures' nodes saved, the model skipped in mismatch samples
-     - ``make timing`` times a 10-clock dc run at the slow corner; the README records the figures
+     - ``make timing`` times a 10-clock dc run at the slow corner; the README records the figures;
+       the dc bench's model half runs in nominal runs only
    * - 10
      - pd reached run only through the synchroniser, so up to 740 ns of unbiased conversion counted
        as valid, and a 100 ns pd pulse never lowered run.
@@ -104,9 +107,10 @@ named and the finding stays open until it lands.
      - Worst over eight sine phases, v2 reaches 0.34 to 0.37 V a side at -3 dBFS, and peak SNDR falls to
        78.6 dB if v1 clips at 0.24 V.
      - serious
-     - a2 = 5/12 and b2 = 5/48; the model clips each integrator at its measured linear range
-     - ``make budget`` prints the worst-phase swings; the range bench prints each integrator's linear
-       range at every corner for the model
+     - a2 = 5/12 and b2 = 5/48; the model takes each OTA's static curve, measured in place, so that
+       swing costs gain as it does in the circuit
+     - ``make budget`` prints the worst-phase swings; the range bench prints each OTA's linear range
+       and gains at every corner; the model bench's row sndr_peak at every corner
    * - 14
      - A 2 uA branch cannot move the current-source gate lines in 15 ns.
      - serious
@@ -122,7 +126,7 @@ named and the finding stays open until it lands.
      - The comparator's threshold shifts by 2.7 to 4.6 mV with the stored bit.
      - minor
      - the offset is measured after each previous decision
-     - the comparator bench prints both thresholds
+     - the comparator bench prints both thresholds, and the model bench takes them at every corner
    * - 17
      - A transmission gate's resistance peaks at 0.74 to 0.82 V, not at 0.9 V.
      - minor
@@ -153,7 +157,8 @@ repaired in the work that closed the corners and drew the core.
        drop rose with temperature faster than the sources' saturation voltage. Folding sources of
        5/1, cascodes of 48/1 with their replicas scaled, and a shorter triode device (0.55/1.2)
        give at least 0.34 V at every corner and temperature and at ff, 1.62 V, 85 C
-     - the range bench and its row linear_range (at least 0.33 V) at every corner, -40, 27 and 85 C,
+     - the range bench, which sweeps both OTAs in place, and its row linear_range (at least 0.33 V)
+       at every corner, -40, 27 and 85 C,
        and the row linear_range_ff_low_supply at ff, 1.62 V, 85 C; ``make crossed`` at ss, 1.62 V,
        85 C and ff, 1.62 V, -40 and 85 C
    * - 19
