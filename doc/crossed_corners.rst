@@ -152,6 +152,45 @@ between the two runs the dc bench came to write its clock out and hold y through
 and the third synchroniser stage and the shorter vcasp triode device were added. Which of these
 changed v2 was not traced.
 
+The dc runs in the table above simulated the first integrator's schematic around its extracted OTA
+and bias branch, because the dc bench did not then list the drawn block among its cells
+(doc/failures.rst, dc bench simulated the schematic first integrator), and the range bench then
+swept the OTA alone. Both were run again at every crossing on the present benches, with the
+extracted first integrator:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - linear range, first and second OTA (V a side)
+     - dc density error, wrong decisions, y flips, model_error
+   * - ss_high_cold
+     - 0.548, 0.567
+     - 0, 0, 0, 0
+   * - ss_low_hot
+     - 0.345, 0.357
+     - 0, 0, 0, 0
+   * - ff_low_hot
+     - 0.344, 0.355
+     - 0, 0, 0, 0
+   * - ff_low_cold
+     - 0.415, 0.426
+     - 0, 0, 0, 0
+   * - ss_rc_low
+     - 0.384, 0.399
+     - 0, 0, 0, 0
+   * - ff_rc_high
+     - 0.513, 0.533
+     - 0, 0, 0, 0
+
+The dc figures are the worse of two 64-clock runs at 0 and +0.5 of full scale, from
+``DC_CLOCKS=64 signoff sim crossed/crossed.toml dc`` on 2026-12-21, on the sources of commit
+f2701fc (ss_rc_low on those of commit 560402e, whose dc bench differs only in where its model half
+takes the OTA curves). Each run took 66,000 to 93,000 Newton iterations and 4.3 to 5.5 CPU minutes
+with other runs beside it. The ranges come from ``signoff sim crossed/crossed.toml range`` on the
+sources of commit 560402e, the range bench that sweeps both OTAs in place. The smallest range is
+0.344 V a side at ff, 1.62 V, 85 C.
+
 Earlier run with the extracted cells
 ------------------------------------
 

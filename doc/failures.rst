@@ -420,3 +420,9 @@ Every point of the range bench's sweep falls back on gmin stepping
    its 202 points and took 6.2 s against 2 minutes with it, under the same load. ngspice's start-up
    file for sign-off sets hsa, in which the kit's models are read, so the bench keeps it and its
    cost.
+
+Power-down current read across a clock edge
+   The supply bench first averaged the power-down current over 100 ns about the instant 1 us after
+   pd rises, which at tt, 27 C gave -3.9 nA: that window held the clock's rising edge, whose charge
+   couples back into the supply while the bench's clock keeps running. The current is now averaged
+   over one whole clock period about that instant, which gave 30.3 nA there.

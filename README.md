@@ -116,14 +116,16 @@ modulator at the typical corner, the three DC tests of function_tt:
     make test
     make tt
 
-`make tt` builds the layout into build/layout and its extracted netlists into build/merged, and prints a line for each row that the dc bench
-serves. It exits with an error while
-model_agreement, which compares the dc runs with the model, has no model to compare with. The
-function_tt line is the result.
+`make tt` builds the layout into build/layout and its extracted netlists into build/merged, and
+prints a line for each row that the dc bench serves (function_tt, ones_density, model_agreement,
+decisions and held_decisions) at the typical corner.
 
 `make budget` prints the Python budget of finite-gain leakage, incomplete settling and kT/C,
 `make timing` times a 10-clock DC run at the slow corner, `make layout` draws the first integrator
-and its cells into build/layout, and `make crossed` runs the crossed corners.
+and its cells into build/layout, `make crossed` runs the crossed corners, `make flow` takes the
+decimator through the stock OpenROAD flow into build/flow, and `make plots` draws the datasheet's
+curves from the run folders of a sign-off run. `python3 -m model.breakdown PARAMETERS` prints what
+limits the model's peak SNDR, from the parameters that the model bench wrote at one corner.
 
 ## Sign-off
 
@@ -143,7 +145,9 @@ phases caught (settle_tt). What is still open is the model, the decimator and it
 datasheet and the CI budget, each listed in signoff/pending.
 
 The tools used are ngspice 45, Magic 8.3 with the kit's generators, KLayout (its Python module draws
-the PNG), signoff, Python 3.11 with numpy and pytest, and GNU make.
+the layout's PNG), Icarus Verilog 13, Yosys with its built-in slang front end and OpenROAD through
+the stock OpenROAD-flow-scripts in $FLOW_HOME (platform sky130hd), signoff, Python 3.11 with numpy,
+matplotlib (the datasheet's curves) and pytest, and GNU make.
 
 ## Files
 
@@ -153,10 +157,12 @@ Every subcircuit and cell carries the prefix fosca_.
 |---|---|
 | spice/ | one subcircuit a block: ota_amp, ota_cmfb, ota, bias_branch, bias_core, comparator, phase_gen, gates, sc_switch, integrator1, integrator2, modulator |
 | layout/ | Magic scripts of the drawn cells (ota_amp, ota_cmfb, bias_branch, integrator1), the extraction script and finger merge that make the netlists the benches simulate, and the PNG script |
-| benches/ | ngspice benches (dc is a command, ota_ac.sp is written by ota_ac.py) |
+| benches/ | ngspice benches (dc, model, decimator and flow are commands, ota_ac.sp is written by ota_ac.py), and the decimator's Icarus testbenches |
 | measure/ | measurements that the benches' scripts make, each with its tests |
-| model/ | the ideal loop and the budget |
+| model/ | the ideal loop, the budget, the behavioural model of errors and noise, its block figures from the benches, and the reference sinc3 decimator |
+| rtl/ | the sinc3 decimator in SystemVerilog |
+| flow/ | the decimator's configuration, constraints and scripts for the stock OpenROAD flow |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossed/ | the configuration of the crossed corners, run outside CI |
-| doc/ | design review, failure notes, crossed corners and the layout picture |
-| tests/ | tests of the measurements and the model, and the planted faults (tests/faults/) |
+| doc/ | datasheet, design review, failure notes, crossed corners, the curves and the layout picture, and doc/plots.py, which draws the curves |
+| tests/ | tests of the measurements, the model and the decimator's reference, bitstream cases for the decimator (tests/cases/, written by their generator), and the planted faults (tests/faults/) |
