@@ -121,12 +121,13 @@ def main():
     ticks = " ".join(f"{instant:.12g} 0" for instant in sorted(breaks) if 0 < instant < stop)
     corners = ((0.0, 0.0), (EDGE, vdd), (EDGE + HIGH, vdd), (2 * EDGE + HIGH, 0.0))
     clock = " ".join(f"{start + time:.12g} {level:g}" for start in periods for time, level in corners)
-    # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 and
-    # reltol 2e-3 for run time, with the breakpoints above guarding the decision.
+    # Gear, because trapezoidal integration let a kick flip the comparator's latch. trtol 20 for
+    # run time, with the breakpoints above guarding the decision. reltol 5e-4, because at 2e-3 the
+    # comparator decided against inputs of up to 6.4 mV at the fast corner and at 1e-3 up to 4.1 mV.
     deck = DECK.format(ticks=f"0 0 {ticks} {stop:.12g} 0", clock=clock,
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, vdd=vdd,
         inp=VCM + dc * HALF_REFERENCE, inn=VCM - dc * HALF_REFERENCE,
-        release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=2e-3 klu",
+        release=RELEASE, release_end=RELEASE + EDGE, stop=stop, max_step=50e-9, options="method=gear trtol=20 reltol=5e-4 klu",
     )
     (folder / "dc.sp").write_text(deck)
     (folder / "dc.txt").unlink(missing_ok=True)

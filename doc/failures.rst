@@ -421,6 +421,16 @@ Every point of the range bench's sweep falls back on gmin stepping
    file for sign-off sets hsa, in which the kit's models are read, so the bench keeps it and its
    cost.
 
+Decisions against 6 mV at the fast corner with the extracted first integrator
+   Once the dc bench held the extracted first integrator, the CI run of commit 1bf5f31 had two
+   nominal runs at the fast corner (dc 0 and +0.5) that decided against v2 of 6.1 to 6.4 mV, and
+   the row decisions failed. v2 was steady at the decision, and a 112-clock run of the same bench
+   decided the same bit the right way with v2 at 6.6 mV, so the decision turned on the run's steps
+   and tolerances. In 256-clock runs at the fast corner, dc 0 and +0.5, the largest input decided
+   the wrong way was 6.4 mV at reltol = 2e-3, 4.1 mV at 1e-3, and none was decided the wrong way at
+   5e-4 (19 decisions under 10 mV) or at 1e-4 (dc 0, 9 under 10 mV). The bench runs at 5e-4,
+   which took 1.7 times the Newton iterations of 2e-3.
+
 Power-down current read across a clock edge
    The supply bench first averaged the power-down current over 100 ns about the instant 1 us after
    pd rises, which at tt, 27 C gave -3.9 nA: that window held the clock's rising edge, whose charge
