@@ -189,8 +189,10 @@ repaired in the work that closed the corners and drew the core.
        0.25 ns where the comparator decides, because coarser ones gave wrong decisions at the fast
        corner and in mismatch samples, and it writes its clock and breakpoints out over the run,
        because the repeating sources lost some rising edges' breakpoints and y flipped there. The
-       start-up bench sweeps its supply in 10 mV steps. The budget is not met and stands in
-       ``signoff/pending``
+       start-up bench sweeps its supply in 10 mV steps. With the extracted first integrator in its
+       netlist the dc bench runs at reltol 5e-4 rather than 2e-3, for 1.7 times the iterations,
+       because at 2e-3 it decided against 6.4 mV at the fast corner. The budget is not met and
+       stands in ``signoff/pending``
      - ``.ci/run`` prints its CPU minutes beside its wall time; the rows decisions and
        held_decisions of ``signoff/modulator.toml`` count the dc runs' decisions against an input
        beyond 5 mV and the times y left its decision before the next one
