@@ -37,9 +37,9 @@ characteristics over the corners, wake-up timing, the decimator's interface and 
 
 The first integrator (its OTA amplifier, CMFB network, bias branch, switches, DAC selects and the
 common-centroid MIM array with its dummy ring) is drawn in Magic from the kit's generators. In
-`bash .ci/run` on a clean clone of commit 9595026 (2026-12-21, eight cores), `signoff run signoff/integrator1.toml` passed DRC in KLayout and in Magic's full rules,
-LVS and extraction, met the settle row on the extracted block and caught the planted lost via
-(SIGNOFF PASS). In the same run `signoff run signoff/modulator.toml` simulated the drawn cells
+`bash .ci/run` on a clean clone of commit 9595026 (2026-12-21, eight cores), `signoff run
+signoff/integrator1.toml` passed DRC in KLayout and in Magic's full rules, LVS and extraction, met
+the settle row on the extracted block and caught the planted lost via (SIGNOFF PASS). In the same run `signoff run signoff/modulator.toml` simulated the drawn cells
 from their extracted layouts (capacitance only, the fingers of each transistor merged into one
 instance by layout/merge.py) at every corner and gave SIGNOFF PASS, and caught its three planted
 faults (the bias phases, the cascode bias and the decimator's register).
