@@ -68,8 +68,8 @@ extracted and model figures come from the CI run above. The model's peak SNDR ta
 figures from simulations at the same corner on the extracted first integrator. The schematic figures come from `signoff sim signoff/modulator.toml BENCH
 --schematic --corner tt,slow,fast` for settle and ota_ac, and at tt for supply, on 2026-12-21 on
 the sources of commit 7b4dea9, whose circuits and settle and ota_ac benches are those of the CI
-run's commit. Its supply bench averaged the same ten periods, before the power-down current was
-added to it. The other rows were not run on the schematic of these sources.
+run's commit. Its supply bench averaged ten converting periods of the same run, before the
+power-down current was added to it. The other rows were not run on the schematic of these sources.
 
 Run rises at the third rising edge after a release of pd, so the wake time depends on where in the
 clock the release falls. The wake bench releases 20 ns before a rising edge (1.39 to 1.46 us), 20 ns
